@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------
+# Makefile  --  build, characterise and sign off the HV library
+# ---------------------------------------------------------------------------
+SHELL      := /bin/bash
+PYTHON_BIN ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.7/bin/python3) python3)
+VENV       := .venv
+PYTHON     := $(VENV)/bin/python
+CONFIG     := signoff/hdr_hv.toml
+
+CELLS      := hdr_inv_1 hdr_cdr_1 hdr_tap_1 hdr_fill_1 hdr_fill_2 hdr_fill_4
+LOGIC      := hdr_inv_1 hdr_cdr_1
+CORNERS    := typ_3p30V_25C slow_3p00V_125C
+TYPICAL    := typ_3p30V_25C
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= ihp-sg13g2
+
+.PHONY: all setup cells lef extract lib verilog views signoff pytest test pending clean
+
+all: signoff
+
+# ---------------------------------------------------------------- environment
+setup: $(VENV)/.stamp
+
+$(VENV)/.stamp: requirements.txt
+	$(PYTHON_BIN) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-input --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------- layout
+cells: setup
+	$(PYTHON) -m hedgedrail.cells --out build/gds $(CELLS)
+
+lef: cells
+	$(PYTHON) -m hedgedrail.views.lef --gds build/gds --out build/lef $(CELLS)
+
+# ---------------------------------------------------------------- extraction and views
+extract: cells lef
+	mkdir -p build/extracted
+	signoff extract $(CONFIG) $(LOGIC)
+
+lib: extract
+	$(PYTHON) -m hedgedrail.characterise --netlists build/extracted --out build/lib $(CELLS)
+
+verilog: lib
+	$(PYTHON) -m hedgedrail.views.verilog --lib build/lib/hdr_hv_$(TYPICAL).lib --out build/verilog $(CELLS)
+
+views: lef lib verilog
+
+# ---------------------------------------------------------------- sign-off and tests
+signoff: views
+	signoff run $(CONFIG)
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: views pytest pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+* ---------------------------------------------------------------------------
+* hdr_fill_2.spice  --  row fill of two sites
+* ---------------------------------------------------------------------------
+.subckt hdr_fill_2 VDD VSS
+.ends hdr_fill_2

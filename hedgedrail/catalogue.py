@@ -1,0 +1,81 @@
+# ---------------------------------------------------------------------------
+# hedgedrail/catalogue.py  --  logical description of every library cell
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One input edge that moves one output, measured in one side state."""
+    related: str          # input pin
+    edge: str             # "rise" or "fall" of the input
+    output: str
+    sense: str            # "positive_unate" or "negative_unate"
+    when: dict            # other inputs and stored state, pin -> 0/1
+    start: int = 0        # stored state before the edge (sequential cells)
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple                      # schematic port order, supplies last
+    inputs: tuple = ()
+    outputs: tuple = ()
+    function: dict = field(default_factory=dict)   # output -> Liberty function
+    kind: str = "logic"               # logic, sequential, physical
+    legal: str = ""                   # Liberty-style boolean, empty for any
+    statetable: tuple = ()            # (input order, rows) for sequential cells
+    state_outputs: dict = field(default_factory=dict)  # output -> "IQ" or "!IQ"
+    arcs: tuple = ()
+
+    @property
+    def signal_pins(self):
+        return self.inputs + self.outputs
+
+
+SUPPLIES = ("VDD", "VSS")
+
+# ---------------------------------------------------------------- dual-rail C-element
+# Set (A_T & B_T) drives IQ high, reset (A_F & B_F) drives it low, and any
+# other legal input keeps it.
+_CDR_ARCS = []
+for _rail, _pair, _value in (("T", "F", 1), ("F", "T", 0)):
+    for _pin, _other in (("A", "B"), ("B", "A")):
+        _when = {f"{_other}_{_rail}": 1, f"{_other}_{_pair}": 0, f"{_pin}_{_pair}": 0}
+        _CDR_ARCS.append(Arc(f"{_pin}_{_rail}", "rise", "Q_T",
+                             "positive_unate" if _value else "negative_unate",
+                             _when, start=1 - _value))
+        _CDR_ARCS.append(Arc(f"{_pin}_{_rail}", "rise", "Q_F",
+                             "negative_unate" if _value else "positive_unate",
+                             _when, start=1 - _value))
+
+CELLS = {
+    "hdr_inv_1": Cell(
+        name="hdr_inv_1", ports=("A", "Y") + SUPPLIES,
+        inputs=("A",), outputs=("Y",), function={"Y": "!A"},
+        arcs=(Arc("A", "rise", "Y", "negative_unate", {}),
+              Arc("A", "fall", "Y", "negative_unate", {})),
+    ),
+    "hdr_cdr_1": Cell(
+        name="hdr_cdr_1", ports=("A_T", "A_F", "B_T", "B_F", "Q_T", "Q_F") + SUPPLIES,
+        inputs=("A_T", "A_F", "B_T", "B_F"), outputs=("Q_T", "Q_F"),
+        kind="sequential",
+        legal="!(A_T & A_F) & !(B_T & B_F)",
+        statetable=("A_T B_T A_F B_F", (
+            ("H H L L", "-", "H"),
+            ("L L H H", "-", "L"),
+            ("L - L -", "-", "N"),
+            ("L - - L", "-", "N"),
+            ("- L L -", "-", "N"),
+            ("- L - L", "-", "N"),
+        )),
+        state_outputs={"Q_T": "IQ", "Q_F": "!IQ"},
+        arcs=tuple(_CDR_ARCS),
+    ),
+    "hdr_tap_1": Cell(name="hdr_tap_1", ports=SUPPLIES, kind="physical"),
+    "hdr_fill_1": Cell(name="hdr_fill_1", ports=SUPPLIES, kind="physical"),
+    "hdr_fill_2": Cell(name="hdr_fill_2", ports=SUPPLIES, kind="physical"),
+    "hdr_fill_4": Cell(name="hdr_fill_4", ports=SUPPLIES, kind="physical"),
+}
+
+LOGIC_CELLS = tuple(name for name, cell in CELLS.items() if cell.kind != "physical")

@@ -1,0 +1,103 @@
+# ---------------------------------------------------------------------------
+# hedgedrail/characterise/spice.py  --  ngspice decks and runs
+# ---------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .corners import MODEL_LIB, OSDI_DIR, OSDI_FILES, kit_root
+from .errors import CharacteriseError
+
+TIMEOUT_S = 900
+FAILURE   = re.compile(r"^.*(error|aborted|timestep too small|singular matrix|iteration limit).*$", re.I | re.M)
+
+# Same solver settings as the sign-off's timing decks, so that both meet the
+# same numerical error; a tighter step limit is set on each tran line.
+OPTIONS   = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"
+
+
+def spiceinit():
+    """One thread per run, and the kit's compiled device models."""
+    osdi = kit_root() / OSDI_DIR
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI_FILES]
+    return "\n".join(lines) + "\n"
+
+
+def header(title, corner, netlist, supplies=True):
+    """Models, temperature, cell and supplies of one deck."""
+    lines = [
+        f"* {title} at {corner.name}",
+        f".lib {kit_root() / MODEL_LIB} {corner.section}",
+        f".temp {corner.temp:g}",
+        f".include \"{Path(netlist).resolve()}\"",
+    ]
+    if supplies:
+        lines += [f"vvdd vdd 0 {corner.vdd:.9g}", "vvss vss 0 0"]
+    return lines
+
+
+def node(port):
+    return re.sub(r"\W", "_", port.lower())
+
+
+def pwl(times, volts):
+    pairs = " ".join(f"{time:.12g} {value:.9g}" for time, value in zip(times, volts))
+    return f"[ {pairs} ]"
+
+
+def run(folder, stem, deck):
+    """Write and run stem.sp in folder; the log text, or an error."""
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{stem}.sp").write_text(deck if deck.endswith("\n") else deck + "\n")
+    log = folder / f"{stem}.log"
+    try:
+        with log.open("w") as out:
+            done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"ngspice ran past {TIMEOUT_S} s; see {log}") from None
+    text = log.read_text(errors="replace")
+    said = FAILURE.search(text)
+    if done.returncode != 0 or said:
+        raise CharacteriseError(f"ngspice failed (exit {done.returncode}"
+                                + (f", '{said[0].strip()[:80]}'" if said else "") + f"); see {log}")
+    return text
+
+
+def read_table(path, columns, until=None):
+    """Columns of a wrdata file written with wr_singlescale; time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"ngspice wrote no {path}")
+    try:
+        data = np.array(path.read_text().split(), dtype=float)
+    except ValueError:
+        raise CharacteriseError(f"{path} holds text that is no number") from None
+    if data.size == 0 or data.size % columns:
+        raise CharacteriseError(f"{path} holds {data.size} numbers, not rows of {columns}")
+    data = data.reshape(-1, columns).T
+    if not np.isfinite(data).all():
+        raise CharacteriseError(f"{path} holds a value that is not finite")
+    if until is not None and data[0, -1] < until * (1 - 1e-6):
+        raise CharacteriseError(f"{path} ends at {data[0, -1]:.4g} s, short of {until:.4g} s")
+    return data
+
+
+def input_wave(level, edges, vdd):
+    """PWL points of an input that starts at level and turns over at each (centre, ramp) edge."""
+    times, volts = [0.0], [level * vdd]
+    for centre, ramp in sorted(edges):
+        if centre - ramp / 2 <= times[-1]:
+            raise CharacteriseError(f"input edges at {times[-1]:.4g} s and {centre:.4g} s overlap")
+        times += [centre - ramp / 2, centre + ramp / 2]
+        volts += [level * vdd, (1 - level) * vdd]
+        level = 1 - level
+    return times, volts

@@ -1,0 +1,76 @@
+# hedgedrail-hv
+
+hedgedrail-hv is a cell library for the thick-oxide devices of IHP SG13G2
+(sg13_hv_nmos and sg13_hv_pmos, L = 0.45 um) at a 3.3 V supply. It carries the
+dual-rail control style of the paper On Dual-Rail Control Logic for Enhanced
+Circuit Robustness into silicon: C-elements, RS latches and repeaters that form
+pitch-matched control slices beside data-path bit slices.
+
+Every cell is generated in Python with PDKMaster, c4m-flexcell and
+c4m-pdk-ihpsg13g2 on the library's own leaf template (doc/template.rst), given a
+schematic written apart from the layout (cells/), and characterised with the
+project's own ngspice runs on the netlist that the sign-off extracts.
+
+## 1. Cells
+
+The cells built so far are listed below. doc/cells.rst gives their circuits and
+sizes.
+
+| Cell        | Function                                              |
+|-------------|-------------------------------------------------------|
+| hdr_inv_1   | Y = !A                                                |
+| hdr_cdr_1   | dual-rail C-element, gRS latch with buffered rails    |
+| hdr_tap_1   | substrate and well ties                               |
+| hdr_fill_1  | fill of one site                                      |
+| hdr_fill_2  | fill of two sites                                     |
+| hdr_fill_4  | fill of four sites                                    |
+
+Everything of the statement of work that is not built yet is a row of
+signoff/pending, which CI prints.
+
+## 2. Commands
+
+Two commands do all the set-up and work. Both create the Python environment
+(.venv, pinned in requirements.txt) on first use.
+
+| Command     | Work                                                                  |
+|-------------|-----------------------------------------------------------------------|
+| `make`      | builds every layout and view, then runs the sign-off                  |
+| `make test` | builds, runs the project's tests (pytest), prints the pending list and runs the sign-off |
+
+CI runs `.ci/run`, which installs the missing Debian packages and then calls
+`make test`.
+
+## 3. Tools
+
+The library needs the tools below. All of them are on the machine image except
+the Python packages, which `make setup` installs from PyPI at the versions of
+requirements.txt. Every package that the statement of work names is served, so
+none stands in for another.
+
+| Tool                                   | Use                                      |
+|----------------------------------------|------------------------------------------|
+| signoff                                | the project's sign-off                   |
+| PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2 | layout generation                    |
+| KLayout (Python module klayout)        | GDS post-processing, LEF writer          |
+| ngspice with the kit's PSP models      | characterisation                         |
+| Magic, Netgen, KLayout                 | used by the sign-off                     |
+| Icarus Verilog                         | Verilog model tests                      |
+| IHP SG13G2 kit in $PDK_ROOT            | devices, rules, models                   |
+
+The sign-off command `signoff` judges what the project builds. Only a last line
+of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
+failing item is listed in signoff/pending with its reason, and nothing is
+signed off while that list holds a row.
+
+## 4. Folders
+
+| Folder               | Content                                             |
+|----------------------|-----------------------------------------------------|
+| hedgedrail/          | Python package: template, generators, views, characteriser |
+| cells/               | schematics                                          |
+| lef/, lib/, verilog/ | committed views, each rebuilt and compared in sign-off |
+| signoff/             | configuration, copy of the locked limits, pending list |
+| tests/               | pytest; tests/cases for own inputs, tests/faults for fault patches |
+| doc/                 | template, cells, design review                      |
+| build/               | everything generated, ignored by git                |
