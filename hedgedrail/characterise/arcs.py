@@ -68,7 +68,7 @@ def _timeline(logic, path, grid):
 
 
 def build_deck(job, cell, arc, logic, sides):
-    """(deck text, [(side, row, column, file, centre, ramp, load, tstop)])."""
+    """(deck text, probes, [(side, row, column, file, centre, load, tstop)])."""
     vdd, grid = job.corner.vdd, job.grid
     lines = spice.header(f"{cell.name} {arc_folder_name(arc)}", job.corner, job.netlist)
     lines.append(f"xdut {' '.join(spice.node(port) for port in cell.ports)} {cell.name}")
@@ -78,7 +78,7 @@ def build_deck(job, cell, arc, logic, sides):
         lines.append(f"cload_{spice.node(output)} {spice.node(output)} 0 {grid.loads_ff[0] * FF:.9g}")
     lines += [spice.OPTIONS, ".control", "set wr_singlescale"]
 
-    probes = [f"v({spice.node(arc.related)})", *(f"v({spice.node(output)})" for output in cell.outputs), "i(vvdd)", "i(vvss)"]
+    probes = [*(f"v({spice.node(output)})" for output in cell.outputs), "i(vvdd)"]
     lines.append(f"save {' '.join(probes)}")
 
     runs = []
@@ -89,16 +89,16 @@ def build_deck(job, cell, arc, logic, sides):
             ramp, load = ramp_ns(grid.slews_ns[row]) * NS, grid.loads_ff[column] * FF
             tstart = centre - ramp / 2 - SAVE_BEFORE_NS * NS
             tstop = centre + ramp / 2 + (TAIL_NS + TAIL_NS_PER_FF * grid.loads_ff[column]) * NS
-            step = STEP_LIMIT_NS * NS
+            limit = STEP_LIMIT_NS * NS
             for pin, level in zip(logic.inputs, path[0]):
                 edges = setup[pin] + ([(centre, ramp)] if pin == arc.related else [])
                 lines.append(f"alter @v{spice.node(pin)}[pwl] = {spice.pwl(*spice.input_wave(level, edges, vdd))}")
             for output in cell.outputs:
                 lines.append(f"alter cload_{spice.node(output)} = {load:.9g}")
             name = f"s{number}_{row}_{column}.txt"
-            lines += [f"tran {step / 10:.6g} {tstop:.12g} {tstart:.12g} {step:.6g}",
+            lines += [f"tran {limit / 10:.6g} {tstop:.12g} {tstart:.12g} {limit:.6g}",
                       f"wrdata {name} {' '.join(probes)}", "destroy all"]
-            runs.append((number, row, column, name, centre, ramp, load, tstop))
+            runs.append((number, row, column, name, centre, load, tstop))
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines), probes, runs
 
@@ -113,7 +113,7 @@ def expected_outputs(logic, side, arc):
 def figures(job, cell, arc, label, before, after, data, centre, load):
     """(delay, slew, internal energy share) of one point, in s and J."""
     vdd = job.corner.vdd
-    time, outputs = data[0], dict(zip(cell.outputs, data[2:2 + len(cell.outputs)]))
+    time, outputs = data[0], dict(zip(cell.outputs, data[1:1 + len(cell.outputs)]))
     what = f"{cell.name} {arc_folder_name(arc)} at {job.corner.name} from {label}"
 
     for output, volts in outputs.items():
@@ -130,7 +130,7 @@ def figures(job, cell, arc, label, before, after, data, centre, load):
 
     switching = [output for output in cell.outputs if before[output] != after[output]]
     rising_loads = sum(1 for output in switching if after[output] == 1) * load
-    supplied = -measure.charge(time, data[-2]) * vdd
+    supplied = -measure.charge(time, data[-1]) * vdd
     internal = (supplied - rising_loads * vdd ** 2) / len(switching)
     return delay, slew, internal
 
@@ -146,16 +146,16 @@ def characterise_arc(job):
     shape = (len(sides), *job.grid.shape)
     delay, slew, energy = np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan)
     labels = [condition(logic.levels(*side)) for side in sides]
-    rows = ["# side slew_ns load_ff delay_ps slew_ps energy_fJ"]
-    for number, row, column, name, centre, ramp, load, tstop in runs:
+    lines = ["# side slew_ns load_ff delay_ps slew_ps energy_fJ"]
+    for number, row, column, name, centre, load, tstop in runs:
         data = spice.read_table(job.folder / name, 1 + len(probes), until=tstop)
         before, after = expected_outputs(logic, sides[number], arc)
         found = figures(job, cell, arc, labels[number], before, after, data, centre, load)
         delay[number, row, column], slew[number, row, column], energy[number, row, column] = found
-        rows.append(f"{number} {job.grid.slews_ns[row]:g} {job.grid.loads_ff[column]:g} "
+        lines.append(f"{number} {job.grid.slews_ns[row]:g} {job.grid.loads_ff[column]:g} "
                     f"{found[0] * 1e12:.4f} {found[1] * 1e12:.4f} {found[2] * 1e15:.4f}")
         (job.folder / name).unlink()
-    (job.folder / "figures.txt").write_text("\n".join(rows) + "\n")
+    (job.folder / "figures.txt").write_text("\n".join(lines) + "\n")
 
     if np.isnan(delay).any() or np.isnan(slew).any() or np.isnan(energy).any():
         raise CharacteriseError(f"{cell.name} {arc_folder_name(arc)}: a table point was not measured")

@@ -18,9 +18,9 @@ LOAD      = 1e-12      # pF
 ENERGY    = 1e-12      # pJ, a pF times a V squared
 LEAKAGE   = 1e-12      # pW
 
-DELAY_TEMPLATE   = "delay_7x7"
-SLEW_TEMPLATE    = "slew_7x7"
-ENERGY_TEMPLATE  = "energy_7x7"
+DELAY_TEMPLATE   = "delay_template"
+SLEW_TEMPLATE    = "slew_template"
+ENERGY_TEMPLATE  = "energy_template"
 
 MAX_TRANSITION_NS = SLEW_RANGE_NS[1]
 MAX_LOAD_FF       = LOAD_RANGE_FF[1]
@@ -46,8 +46,8 @@ def row(values):
 
 
 class Writer:
-    def __init__(self):
-        self.lines, self.depth = [], 0
+    def __init__(self, shape):
+        self.lines, self.depth, self.shape = [], 0, shape
 
     def line(self, text):
         self.lines.append("  " * self.depth + text if text else "")
@@ -65,6 +65,8 @@ class Writer:
 
     def table(self, kind, template, values, scale):
         values = np.asarray(values, dtype=float) / scale
+        if values.shape != self.shape:
+            raise CharacteriseError(f"a {kind} table of {values.shape} does not fit the index of {self.shape}")
         self.open(f"{kind} ({template})")
         rows = [f"\"{row(line)}\"" for line in values]
         self.line("values ( " + ", \\\n".join(rows).replace("\n", "\n" + "  " * self.depth + "          ") + " ) ;")
@@ -139,8 +141,9 @@ def _physical(out, figures):
     out.close()
 
 
-def sdf_condition(arc):
-    return " && ".join(f"{pin} == 1'b{level}" for pin, level in arc.when.items())
+def sdf_condition(arc, inputs):
+    """The when of the arc in SDF terms, which can name no stored node."""
+    return " && ".join(f"{pin} == 1'b{arc.when[pin]}" for pin in inputs if pin in arc.when)
 
 
 def _groups(cell, arcs):
@@ -167,7 +170,7 @@ def _timing(out, logic, key, members):
     out.attribute("timing_type", "combinational")
     if when:
         out.attribute("when", when, quoted=True)
-        out.attribute("sdf_cond", sdf_condition(members[0][0]), quoted=True)
+        out.attribute("sdf_cond", sdf_condition(members[0][0], logic.inputs), quoted=True)
     for arc, result in sorted(members, key=lambda member: -logic.output_edge(member[0])):
         edge = "rise" if logic.output_edge(arc) else "fall"
         out.table(f"cell_{edge}", DELAY_TEMPLATE, result.delay, TIME)
@@ -252,7 +255,7 @@ def _logic_cell(out, figures):
 # ---------------------------------------------------------------- library
 def library_text(corner, cells, grid=None):
     grid = grid or Grid()
-    out = Writer()
+    out = Writer(grid.shape)
     out.line(GENERATED)
     out.open(f"library (hdr_hv_{corner.name})")
     _header(out, corner, grid)

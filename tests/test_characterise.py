@@ -1,0 +1,313 @@
+# ---------------------------------------------------------------------------
+# tests/test_characterise.py  --  tests of the ngspice characteriser
+# ---------------------------------------------------------------------------
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import numpy as np
+import pytest
+
+from hedgedrail.catalogue import CELLS, Arc, Cell
+from hedgedrail.characterise import liberty, measure, spice
+from hedgedrail.characterise.arcs import ArcJob, ArcResult, characterise_arc, worst
+from hedgedrail.characterise.corners import MODEL_LIB, kit_root, make_corner, read_corners
+from hedgedrail.characterise.errors import CharacteriseError, MeasurementError
+from hedgedrail.characterise.grid import Grid
+from hedgedrail.characterise.liberty import CellFigures, library_text
+from hedgedrail.characterise.logic import Logic, Side
+from hedgedrail.characterise.netlist import read_netlist
+from hedgedrail.characterise.pins import PinJob, PinResult, capacitance_of, characterise_pins, greatest_state
+
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = ROOT / "tests" / "cases"
+INVERTER = CASES / "characterise_hdr_inv_1.spice"
+TYPICAL  = make_corner({"name": "typ_3p30V_25C", "process": "tt", "vdd": 3.3, "temp": 25})
+FF       = 1e-15
+
+
+def command(*words):
+    return subprocess.run([sys.executable, "-m", "hedgedrail.characterise", *words], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+
+
+def write_gds(folder, name, width_um):
+    """A bare layout that holds only the cell's boundary."""
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    top.shapes(layout.layer(189, 0)).insert(kdb.Box(0, 0, round(width_um * 1000), 5880))
+    layout.write(str(folder / f"{name}.gds"))
+
+
+# ---------------------------------------------------------------- netlists
+def test_missing_netlist_stops_the_command(tmp_path):
+    done = command("--netlists", str(tmp_path / "none"), "--out", str(tmp_path / "lib"),
+                   "--work", str(tmp_path / "work"), "hdr_inv_1")
+    assert done.returncode != 0
+    assert "no netlist" in done.stderr and "hdr_inv_1.spice" in done.stderr
+    assert not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("case, said", [
+    ("characterise_no_subckt.spice",      "outside the .subckt"),
+    ("characterise_swapped_ports.spice",  "ports Y A VDD VSS differ"),
+    ("characterise_unknown_device.spice", "not a four-terminal"),
+])
+def test_garbled_netlist_fails(case, said):
+    with pytest.raises(CharacteriseError, match=re.escape(said)):
+        read_netlist(CASES / case, CELLS["hdr_inv_1"])
+
+
+def test_garbled_netlist_stops_the_command(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    shutil.copy(CASES / "characterise_swapped_ports.spice", tmp_path / "netlists" / "hdr_inv_1.spice")
+    done = command("--netlists", str(tmp_path / "netlists"), "--out", str(tmp_path / "lib"),
+                   "--work", str(tmp_path / "work"), "hdr_inv_1")
+    assert done.returncode == 1
+    assert "differ from the catalogue's" in done.stderr
+
+
+def test_extracted_netlist_reads():
+    netlist = read_netlist(INVERTER, CELLS["hdr_inv_1"])
+    assert netlist.ports == ("A", "Y", "VDD", "VSS")
+    assert netlist.devices == 2 and netlist.nets == ()
+
+
+# ---------------------------------------------------------------- limits
+@pytest.mark.parametrize("slews, loads", [
+    ((0.0199, 2.0), (1.0, 80.0)),
+    ((0.02, 2.001), (1.0, 80.0)),
+    ((0.02, 2.0), (0.999, 80.0)),
+    ((0.02, 2.0), (1.0, 80.01)),
+    ((0.1, 0.05), (1.0, 80.0)),
+    ((), (1.0, 80.0)),
+])
+def test_index_outside_the_template_fails(slews, loads):
+    with pytest.raises(CharacteriseError, match="index"):
+        Grid(slews, loads)
+
+
+def test_index_at_the_template_ends_is_taken():
+    assert Grid((0.02, 2.0), (1.0, 80.0)).shape == (2, 2)
+    assert Grid().shape == (7, 7)
+
+
+@pytest.mark.parametrize("change, said", [
+    ({"vdd": 3.61},      "vdd"),
+    ({"vdd": 2.69},      "vdd"),
+    ({"temp": 125.1},    "temp"),
+    ({"temp": -40.1},    "temp"),
+    ({"process": "xx"},  "process"),
+])
+def test_corner_outside_the_models_fails(change, said):
+    entry = {"name": "edge", "process": "ss", "vdd": 3.6, "temp": 125} | change
+    with pytest.raises(CharacteriseError, match=said):
+        make_corner(entry)
+
+
+def test_corner_at_the_limits_is_taken():
+    assert make_corner({"name": "edge", "process": "ss", "vdd": 3.6, "temp": 125}).section == "mos_ss"
+    assert make_corner({"name": "edge", "process": "ff", "vdd": 2.7, "temp": -40}).section == "mos_ff"
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(CharacteriseError, match="nokit"):
+        read_corners(CASES / "characterise_nokit.limits.toml")
+
+
+def test_project_corners_read():
+    corners = read_corners(ROOT / "signoff" / "hdr_hv.limits.toml")
+    assert [(corner.name, corner.section, corner.vdd, corner.temp) for corner in corners] == [
+        ("typ_3p30V_25C", "mos_tt", 3.3, 25.0), ("slow_3p00V_125C", "mos_ss", 3.0, 125.0)]
+
+
+# ---------------------------------------------------------------- measurements that cannot be made
+def test_output_that_never_crosses_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError, match="never crosses 50 %"):
+        measure.output_edge(time, np.full(11, 3.3), 3.3, True, "stuck")
+
+
+def test_output_that_does_not_settle_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError, match="not settled"):
+        measure.output_edge(time, np.linspace(0, 3.0, 11), 3.3, True, "slow")
+
+
+def test_figure_that_is_not_a_number_is_never_written():
+    with pytest.raises(CharacteriseError):
+        liberty.number(float("nan"))
+
+
+def test_stuck_output_fails_the_arc(tmp_path):
+    job = ArcJob(TYPICAL, "hdr_inv_1", 0, CASES / "characterise_stuck_high.spice", tmp_path, Grid((0.1,), (10.0,)))
+    with pytest.raises(MeasurementError, match="Y ends at"):
+        characterise_arc(job)
+
+
+def test_stuck_output_writes_no_library(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    shutil.copy(CASES / "characterise_stuck_high.spice", tmp_path / "netlists" / "hdr_inv_1.spice")
+    write_gds(tmp_path / "gds", "hdr_inv_1", 1.92)
+    done = command("--netlists", str(tmp_path / "netlists"), "--gds", str(tmp_path / "gds"), "--out", str(tmp_path / "lib"),
+                   "--work", str(tmp_path / "work"), "--corner", "typ_3p30V_25C", "--jobs", "1", "hdr_inv_1")
+    assert done.returncode == 1
+    assert "Y" in done.stderr
+    assert not (tmp_path / "lib" / "hdr_hv_typ_3p30V_25C.lib").exists()
+
+
+# ---------------------------------------------------------------- worst cases
+def test_slowest_side_state_is_taken_in_either_order():
+    fast, slow = np.full((1, 2, 2), 1e-10), np.full((1, 2, 2), 3e-10)
+    assert (worst(np.concatenate([fast, slow])) == 3e-10).all()
+    assert (worst(np.concatenate([slow, fast])) == 3e-10).all()
+
+
+def test_slowest_side_state_is_taken_point_by_point():
+    one = np.array([[[1.0, 4.0]]])
+    other = np.array([[[2.0, 3.0]]])
+    assert worst(np.concatenate([one, other])).tolist() == [[2.0, 4.0]]
+    assert worst(np.concatenate([other, one])).tolist() == [[2.0, 4.0]]
+
+
+def test_greatest_leakage_state_is_taken_in_either_order():
+    states = [("!A", 2e-12), ("A", 5e-12)]
+    assert greatest_state(states) == ("A", 5e-12)
+    assert greatest_state(states[::-1]) == ("A", 5e-12)
+
+
+def test_greatest_capacitance_is_taken_in_either_order():
+    assert capacitance_of({"A": [1e-15, 3e-15]}) == {"A": 3e-15}
+    assert capacitance_of({"A": [3e-15, 1e-15]}) == {"A": 3e-15}
+    with pytest.raises(MeasurementError):
+        capacitance_of({"A": []})
+
+
+# ---------------------------------------------------------------- states
+NAND = Cell(name="nand", ports=("A", "B", "Y", "VDD", "VSS"), inputs=("A", "B"), outputs=("Y",),
+            function={"Y": "!(A & B)"}, arcs=(Arc("A", "rise", "Y", "negative_unate", {}),
+                                                Arc("A", "rise", "Y", "negative_unate", {"B": 0})))
+
+
+def test_free_side_inputs_keep_only_states_that_switch():
+    logic = Logic(NAND)
+    assert logic.side_states(NAND.arcs[0]) == [Side((0, 1), None)]
+    with pytest.raises(CharacteriseError, match="no legal side state"):
+        logic.side_states(NAND.arcs[1])
+
+
+def test_dual_rail_edge_starts_from_a_reset():
+    cell = CELLS["hdr_cdr_1"]
+    logic = Logic(cell)
+    arc = next(arc for arc in cell.arcs if (arc.related, arc.output) == ("A_T", "Q_T"))
+    side, = logic.side_states(arc)
+    path = logic.path_to(side)
+    levels = [dict(zip(logic.inputs, vector)) for vector in path]
+    assert levels[0] == {"A_T": 0, "A_F": 1, "B_T": 0, "B_F": 1}
+    assert levels[-1] == {"A_T": 0, "A_F": 0, "B_T": 1, "B_F": 0}
+    assert all(logic.legal(vector) for vector in path)
+    assert logic.arc_when(arc) == "!A_F & B_T & !B_F & !IQ"
+    assert len(logic.reachable()) == 16
+
+
+# ---------------------------------------------------------------- Liberty text
+def _fake_figures():
+    table = np.linspace(1, 49, 49).reshape(7, 7)
+    inverter, cdr = CELLS["hdr_inv_1"], CELLS["hdr_cdr_1"]
+    logic = Logic(cdr)
+    figures = [CellFigures(inverter, 11.2896, PinResult("hdr_inv_1", {"A": 5.85 * FF}, {}, [("!A", 2e-12), ("A", 1e-12)], 2e-12),
+                           [ArcResult("hdr_inv_1", k, "", table * 1e-12, table * 1e-12, table * FF, ["A"]) for k in (0, 1)]),
+               CellFigures(cdr, 30.0, PinResult("hdr_cdr_1", dict.fromkeys(cdr.inputs, 3 * FF), {}, [("x", 1e-12)], 1e-12),
+                           [ArcResult("hdr_cdr_1", k, logic.arc_when(arc), table * 1e-12, table * 1e-12, table * FF, [])
+                            for k, arc in enumerate(cdr.arcs)]),
+               CellFigures(CELLS["hdr_tap_1"], 5.6448)]
+    return figures
+
+
+def test_library_has_its_header_and_cells():
+    text = library_text(TYPICAL, _fake_figures())
+    assert text.splitlines()[0] == liberty.GENERATED
+    assert "library (hdr_hv_typ_3p30V_25C) {" in text
+    for needed in ("capacitive_load_unit (1, pf) ;", "nom_voltage : 3.3 ;", "nom_temperature : 25 ;",
+                   "slew_lower_threshold_pct_rise : 20 ;", "slew_upper_threshold_pct_fall : 80 ;",
+                   "input_threshold_pct_rise : 50 ;", "default_max_transition : 2 ;",
+                   'index_2 ("0.001, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08") ;',
+                   "lu_table_template (delay_template)", "lu_table_template (slew_template)",
+                   "power_lut_template (energy_template)",
+                   "cell (hdr_tap_1)", 'when : "!A_F & B_T & !B_F & !IQ" ;',
+                   "sdf_cond : \"A_F == 1'b0 && B_T == 1'b1 && B_F == 1'b0\" ;",
+                   'statetable ("A_T B_T A_F B_F", "IQ")', 'state_function : "!IQ" ;', "max_capacitance : 0.08 ;"):
+        assert needed in text, needed
+    assert text.count("timing ()") == 1 + 8
+    assert "capacitance : 0.00585 ;" in text
+
+
+def test_library_with_an_unmeasured_point_is_not_written():
+    figures = _fake_figures()
+    figures[0].arcs[0].delay[3, 3] = math.nan
+    with pytest.raises(CharacteriseError):
+        library_text(TYPICAL, figures)
+
+
+# ---------------------------------------------------------------- against hand calculations
+def _oxide(device):
+    """(F per m2 of oxide, overlap length in m) of the kit's HV device, laid out."""
+    text = (kit_root() / MODEL_LIB).with_name("sg13g2_moshv_parm.lib").read_text()
+    block = text.split(f".model sg13g2_hv_{device}_psp ")[1].split(".model")[0]
+    toxo = float(re.search(r"\btoxo\s*=\s*'?([-\d.eE+]+)", block)[1])
+    drawn, shrink = map(float, re.search(r"\blov\s*=\s*'([-\d.eE+]+)\s*-\(\(1-pre_layout\)\*([-\d.eE+]+)", block).groups())
+    return 3.9 * 8.854e-12 / toxo, drawn - shrink
+
+
+def test_input_capacitance_against_the_oxide(tmp_path):
+    found = characterise_pins(PinJob(TYPICAL, "hdr_inv_1", INVERTER, tmp_path)).capacitance["A"]
+
+    # whole oxide of both gates, drain overlap twice for the opposite swing, and the wiring
+    width, length = 1.33e-6, 0.45e-6
+    oxide = 0.0
+    for device in ("nmos", "pmos"):
+        per_area, overlap = _oxide(device)
+        oxide += per_area * width * (length + 3 * overlap)
+    wiring = (2.8855e-16 + 4.2185e-16) + 2 * 2.1432e-16
+    hand = oxide + wiring
+
+    # The channel charge swings only above threshold, so the charge over swing
+    # lies below the whole oxide, and well above half of it.
+    assert 0.6 < found / hand < 1.0, (found, hand)
+
+
+def _drive_current(device, vdd):
+    """Mean drain current at full gate drive between drain at vdd and at vdd / 2."""
+    lines = [f"* {device} drive", f".lib {kit_root() / MODEL_LIB} mos_tt", ".temp 25"]
+    if device == "nmos":
+        lines += ["xm d g 0 0 sg13_hv_nmos w=1.33u l=0.45u ad=0.4522p pd=3.34u as=0.4522p ps=3.34u pre_layout=0",
+                  f"vg g 0 {vdd}", f"vd d 0 {vdd}"]
+    else:
+        lines += ["xm d 0 s s sg13_hv_pmos w=1.33u l=0.45u ad=0.4522p pd=3.34u as=0.4522p ps=3.34u pre_layout=0",
+                  f"vs s 0 {vdd}", "vd d 0 0"]
+    far = vdd / 2
+    lines += [".control", "op", "print i(vd)", f"alter vd {far}", "op", "print i(vd)", "quit", ".endc", ".end"]
+    return lines
+
+
+def test_delay_load_slope_against_on_resistance(tmp_path):
+    vdd = TYPICAL.vdd
+    slopes = {}
+    for index in (0, 1):
+        job = ArcJob(TYPICAL, "hdr_inv_1", index, INVERTER, tmp_path / str(index), Grid((0.02,), (40.0, 80.0)))
+        delay = characterise_arc(job).delay
+        slopes[CELLS["hdr_inv_1"].arcs[index].edge] = (delay[0, 1] - delay[0, 0]) / (40 * FF)
+
+    # a discharge by the mean current between full and half drain voltage
+    for device, input_edge in (("nmos", "rise"), ("pmos", "fall")):
+        text = spice.run(tmp_path / device, "drive", "\n".join(_drive_current(device, vdd)))
+        currents = [abs(float(value)) for value in re.findall(r"i\(vd\)\s*=\s*(\S+)", text)]
+        assert len(currents) == 2
+        hand = (vdd / 2) / (sum(currents) / 2)
+        assert 0.85 < slopes[input_edge] / hand < 1.15, (device, slopes[input_edge], hand)
