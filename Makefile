@@ -51,7 +51,7 @@ views: lef lib verilog
 signoff: views
 	signoff run $(CONFIG)
 
-pytest: setup
+pytest: views
 	$(PYTHON) -m pytest -q tests
 
 pending:

@@ -97,3 +97,111 @@ exist yet is a row of signoff/pending.
      - medium
      - Study writes into its run folder; the committed CSV is the baseline.
      - Not built yet (upset study, pending).
+
+2. Cases from the second review
+===============================
+
+Three more cases were found by reading the plan and the statement of work.
+Each was tried with the shortest simulation that shows it, where the part
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and whether it exists
+   * - C1
+     - The outputs of hdr_cdr_1 were its storage nodes, so the Q_T delay
+       depended on the Q_F load. Simulated on the schematic at mos_tt, 3.3 V,
+       25 C: 313 ps with 1 fF on Q_F and 908 ps with 80 fF. The same holds for
+       hdr_rsnor_1 and hdr_rep_1.
+     - high
+     - hdr_cdr_1 drives each rail through a two-inverter buffer; the delays
+       are then 441 and 442 ps. hdr_rep_1 gets the same buffers, and
+       hdr_rsnor_1 buffered outputs or delays measured with the other output
+       loaded (both pending).
+     - Sign-off spec row qt_load_coupling (bench rail_isolation, at most 2 %
+       change), which exists. hdr_rsnor_1 and hdr_rep_1 are not built yet.
+   * - C2
+     - The margin bench only raised inputs, so the falling write of hdr_csr_1
+       (series PMOS against the keeper NMOS, worst at mos_fs) was never
+       measured, and a lowered input read against "at most 0.70" has the
+       wrong sense.
+     - medium
+     - For hdr_csr_1, lower each input with the other low, require a trip
+       point of at least 0.30 x VDD, and apply the 10 ns flip check.
+     - Not built yet (margin bench, pending row with this rule).
+   * - C3
+     - The series node of two NMOS has only n+ diffusion, so a strike can only
+       pull it down; injecting positive charge there reports a critical charge
+       for an impossible event. The series PMOS node of hdr_csr_1 has the
+       opposite error.
+     - medium
+     - Strike polarity chosen from the node's diffusion in the layout: n+
+       only is discharged, p+ only is charged, both follow the logic level.
+     - Not built yet (upset study, pending row with this rule).
+
+3. Review of the buffered C-element
+===================================
+
+The change of C1 adds eight devices to hdr_cdr_1, so the changed plan was
+reviewed again by a reviewer who saw only the statement of work and the plan.
+The reviewer simulated schematics with assumed sizes; the findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and whether it exists
+   * - B1
+     - The two rails run through separate buffers, so nothing keeps Q_F
+       falling before Q_T rises. With 1 fF on Q_T and 80 fF on Q_F both rails
+       are above VDD / 2 at once; the extracted cell shows 48 ps at both
+       library corners. A buffered NOR latch shows the same.
+     - medium
+     - The loads of a pair must differ by at most 20 fF (doc/cells.rst). A
+       weaker output PMOS would keep the order but slows the rising edge into
+       80 fF by about 2.6 times, so it was not taken. hdr_rsnor_1 is decided
+       when it is built.
+     - Sign-off spec row rail_overlap (no overlap at 1 and 21 fF), which
+       exists. The block flow check of the load rule does not exist yet
+       (pending).
+   * - B2
+     - The stored state now sits on internal nets, so an initial condition
+       on the output pins no longer sets it, and an arc measured that way
+       never happens.
+     - medium
+     - The characteriser sets the state with a legal input sequence (reset
+       or set, then the side inputs, then the measured edge) and never with
+       an initial condition.
+     - The characteriser's decks and tests; the sign-off's arcs check
+       re-simulates every table at one point.
+   * - B3
+     - Ramping the bottom input of a stack reads a lower trip point than the
+       top one, so a bench that ramps B_T passes a keeper that fails on A_T.
+     - medium
+     - The sizing ramped A_T, the worse input. The margin bench ramps each of
+       the four inputs and reports the worst per stack.
+     - Not built yet (margin bench, pending row with this rule).
+   * - B4
+     - Strike searches per corner rise from 32 to 56 with the larger cells,
+       about 26 min on 2 cores at a 1 ps step, which breaks the CI budget.
+     - medium
+     - The upset study states its time step, checks it against a 1 ps run at
+       one node per cell, and runs at the library corners only.
+     - Not built yet (upset study, pending row with this rule).
+   * - B5
+     - Against the 8-device hdr_csr_1 the 16-device hdr_cdr_1 is about 2.5
+       times the area, so a whole-cell comparison credits the dual-rail style
+       with the buffers' area.
+     - low
+     - The comparison gives the whole cell and its 8-device storage core.
+     - Not built yet (comparison, pending row with this rule).

@@ -14,19 +14,22 @@ import pytest
 
 from hedgedrail.catalogue import CELLS, Arc, Cell
 from hedgedrail.characterise import liberty, measure, spice
-from hedgedrail.characterise.arcs import ArcJob, ArcResult, characterise_arc, worst
+from hedgedrail.characterise.__main__ import main
+from hedgedrail.characterise.arcs import ArcJob, ArcResult, characterise_arc, figures, worst
+from hedgedrail.characterise.area import cell_area
 from hedgedrail.characterise.corners import MODEL_LIB, kit_root, make_corner, read_corners
 from hedgedrail.characterise.errors import CharacteriseError, MeasurementError
 from hedgedrail.characterise.grid import Grid
 from hedgedrail.characterise.liberty import CellFigures, library_text
 from hedgedrail.characterise.logic import Logic, Side
 from hedgedrail.characterise.netlist import read_netlist
-from hedgedrail.characterise.pins import PinJob, PinResult, capacitance_of, characterise_pins, greatest_state
+from hedgedrail.characterise.pins import PinJob, PinResult, capacitance_of, characterise_pins, greatest_state, tour
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests" / "cases"
 INVERTER = CASES / "characterise_hdr_inv_1.spice"
 TYPICAL  = make_corner({"name": "typ_3p30V_25C", "process": "tt", "vdd": 3.3, "temp": 25})
+LIMITS   = ROOT / "signoff" / "hdr_hv.limits.toml"
 FF       = 1e-15
 
 
@@ -35,13 +38,13 @@ def command(*words):
                           capture_output=True, text=True, timeout=300)
 
 
-def write_gds(folder, name, width_um):
+def write_gds(folder, name, width_um, height_um=5.88):
     """A bare layout that holds only the cell's boundary."""
     folder.mkdir(parents=True, exist_ok=True)
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
-    top.shapes(layout.layer(189, 0)).insert(kdb.Box(0, 0, round(width_um * 1000), 5880))
+    top.shapes(layout.layer(189, 0)).insert(kdb.Box(0, 0, round(width_um * 1000), round(height_um * 1000)))
     layout.write(str(folder / f"{name}.gds"))
 
 
@@ -122,7 +125,7 @@ def test_unknown_kit_fails():
 
 
 def test_project_corners_read():
-    corners = read_corners(ROOT / "signoff" / "hdr_hv.limits.toml")
+    corners = read_corners(LIMITS)
     assert [(corner.name, corner.section, corner.vdd, corner.temp) for corner in corners] == [
         ("typ_3p30V_25C", "mos_tt", 3.3, 25.0), ("slow_3p00V_125C", "mos_ss", 3.0, 125.0)]
 
@@ -137,7 +140,66 @@ def test_output_that_never_crosses_fails():
 def test_output_that_does_not_settle_fails():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasurementError, match="not settled"):
-        measure.output_edge(time, np.linspace(0, 3.0, 11), 3.3, True, "slow")
+        measure.output_edge(time, np.linspace(0, 0.979 * 3.3, 11), 3.3, True, "slow")
+    crossing, slew = measure.output_edge(time, np.linspace(0, 0.981 * 3.3, 11), 3.3, True, "settled")
+    assert crossing == pytest.approx(0.5 / 0.981 * 1e-9)
+    assert slew == pytest.approx(0.6 / 0.981 * 1e-9)
+
+
+@pytest.mark.parametrize("start, fails", [(0.11, True), (0.09, False)])
+def test_output_off_its_rail_before_the_edge_fails(tmp_path, start, fails):
+    cell = CELLS["hdr_inv_1"]
+    job = ArcJob(TYPICAL, cell.name, 1, INVERTER, tmp_path)
+    time = np.linspace(0, 1e-9, 101)
+    volts = np.clip(np.linspace(start * 3.3 - 1.0, 4.3, 101), start * 3.3, 3.3)
+    data = np.array([time, volts, np.zeros(101)])
+    if fails:
+        with pytest.raises(MeasurementError, match="before the edge"):
+            figures(job, cell, cell.arcs[1], "!A", {"Y": 0}, {"Y": 1}, data, 0.0, 1 * FF)
+    else:
+        delay, slew, _ = figures(job, cell, cell.arcs[1], "!A", {"Y": 0}, {"Y": 1}, data, 0.0, 1 * FF)
+        assert 0 < slew < delay < 1e-9
+
+
+def test_ngspice_that_runs_too_long_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "TIMEOUT_S", 0.001)
+    with pytest.raises(CharacteriseError, match="ran past"):
+        characterise_pins(PinJob(TYPICAL, "hdr_inv_1", INVERTER, tmp_path))
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharacteriseError, match="ngspice is not on PATH"):
+        spice.run(tmp_path, "empty", "* empty\n.end")
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CharacteriseError, match="no HV model library"):
+        kit_root()
+
+
+def test_layout_off_the_row_fails(tmp_path):
+    write_gds(tmp_path, "hdr_inv_1", 1.92, 5.0)
+    with pytest.raises(CharacteriseError, match="not the row's 5.88"):
+        cell_area(tmp_path / "hdr_inv_1.gds", "hdr_inv_1")
+    write_gds(tmp_path, "hdr_inv_1", 1.92)
+    assert cell_area(tmp_path / "hdr_inv_1.gds", "hdr_inv_1") == pytest.approx(1.92 * 5.88)
+    with pytest.raises(CharacteriseError, match="no layout"):
+        cell_area(tmp_path / "hdr_cdr_1.gds", "hdr_cdr_1")
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_no_process_fails(tmp_path, jobs, capsys):
+    assert main(["--limits", str(LIMITS), "--jobs", jobs, "--netlists", str(tmp_path), "hdr_inv_1"]) == 1
+    assert "--jobs" in capsys.readouterr().err
+
+
+def test_unknown_corner_and_cell_fail(tmp_path, capsys):
+    assert main(["--limits", str(LIMITS), "--corner", "fast", "--netlists", str(tmp_path), "hdr_inv_1"]) == 1
+    assert main(["--limits", str(LIMITS), "--netlists", str(tmp_path), "hdr_nand_1"]) == 1
+    said = capsys.readouterr().err
+    assert "no corner fast" in said and "no cell hdr_nand_1" in said
 
 
 def test_figure_that_is_not_a_number_is_never_written():
@@ -214,6 +276,15 @@ def test_dual_rail_edge_starts_from_a_reset():
     assert all(logic.legal(vector) for vector in path)
     assert logic.arc_when(arc) == "!A_F & B_T & !B_F & !IQ"
     assert len(logic.reachable()) == 16
+
+
+def test_tour_makes_every_move_of_every_state():
+    logic = Logic(CELLS["hdr_cdr_1"])
+    sides = tour(logic)
+    made = {(old, new) for old, new in zip(sides, sides[1:])}
+    assert {(side, after) for side, _, after in logic.transitions()} <= made
+    assert set(sides) == set(logic.reachable())
+    assert all(sum(a != b for a, b in zip(old.vector, new.vector)) == 1 for old, new in made)
 
 
 # ---------------------------------------------------------------- Liberty text

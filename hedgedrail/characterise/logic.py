@@ -108,7 +108,7 @@ class Logic:
     def __init__(self, cell):
         self.cell = cell
         self.inputs = tuple(cell.inputs)
-        self.functions, self.state, self.rows = {}, None, ()
+        self.functions, self.state, self.rows, self._paths = {}, None, (), None
         if cell.kind == "sequential":
             self._read_statetable()
         self.legal_tree = parse(cell.legal or "1")
@@ -194,6 +194,8 @@ class Logic:
 
     def _search(self):
         """{side: the vectors that reach it from power-up, shortest first found}."""
+        if self._paths is not None:
+            return self._paths
         paths, queue = {}, collections.deque()
         for side in self.power_up():
             paths[side] = (side.vector,)
@@ -204,6 +206,7 @@ class Logic:
                 if after not in paths:
                     paths[after] = paths[side] + (after.vector,)
                     queue.append(after)
+        self._paths = paths
         return paths
 
     def reachable(self):

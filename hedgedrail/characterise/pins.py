@@ -10,7 +10,7 @@ from ..catalogue import CELLS
 from . import measure, spice
 from .errors import CharacteriseError, MeasurementError
 from .grid import LOADS_FF, QUICK_SLEW_NS, SETTLE_NS, ramp_ns
-from .logic import Logic, Side, condition
+from .logic import Logic, condition
 from .netlist import read_netlist
 
 NS, FF = 1e-9, 1e-15
@@ -201,4 +201,7 @@ def characterise_pins(job):
     text = spice.run(job.folder, "leakage", _leakage_deck(job, cell, logic, states, settled))
     leakage = _leakage_figures(job, cell, logic, states, text)
 
+    lines = ["# pin move_fF", *(f"{pin} {farads * 1e15:.4f}" for pin, values in moves.items() for farads in values),
+             "# state leakage_pW", *(f"{when.replace(' ', '')} {watts * 1e12:.4f}" for when, watts in leakage)]
+    (job.folder / "figures.txt").write_text("\n".join(lines) + "\n")
     return PinResult(cell.name, capacitance, moves, leakage, greatest_state(leakage)[1])

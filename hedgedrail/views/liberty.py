@@ -285,14 +285,14 @@ def numbers(entries, where, key):
 
 def read_templates(root, path):
     templates = {}
-    for group in root.all("lu_table_template"):
+    for group in root.all("lu_table_template") + root.all("power_lut_template"):
         name = group.args[0] if group.args else ""
         variables = tuple(group.simple[key][0] for key in ("variable_1", "variable_2", "variable_3")
                           if key in group.simple)
         if not name or not variables:
-            raise LibertyError(f"{path}:{group.line}: lu_table_template {name} has no name or no variable_1")
+            raise LibertyError(f"{path}:{group.line}: {group.kind} {name} has no name or no variable_1")
         if len(variables) > 2:
-            raise LibertyError(f"{path}:{group.line}: lu_table_template {name} has three variables; two are read")
+            raise LibertyError(f"{path}:{group.line}: {group.kind} {name} has three variables; two are read")
         indices = [[0.0], [0.0]]
         for position, key in enumerate(("index_1", "index_2")[:len(variables)]):
             if key in group.complex:
