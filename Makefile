@@ -15,6 +15,9 @@ TYPICAL    := typ_3p30V_25C
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
+# step timer, printed as "time STEP: N s"
+TIMED = TIMEFORMAT="time $@: %R s"; time
+
 .PHONY: all setup cells lef extract lib verilog views signoff pytest test pending clean
 
 all: signoff
@@ -23,43 +26,43 @@ all: signoff
 setup: $(VENV)/.stamp
 
 $(VENV)/.stamp: requirements.txt
-	$(PYTHON_BIN) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --no-input --disable-pip-version-check -r requirements.txt
+	$(TIMED) { $(PYTHON_BIN) -m venv $(VENV) && \
+	  $(PYTHON) -m pip install --quiet --no-input --disable-pip-version-check -r requirements.txt; }
 	touch $@
 
 # ---------------------------------------------------------------- layout
 cells: setup
-	$(PYTHON) -m hedgedrail.cells --out build/gds $(CELLS)
+	$(TIMED) $(PYTHON) -m hedgedrail.cells --out build/gds $(CELLS)
 
 lef: cells
-	$(PYTHON) -m hedgedrail.views.lef --gds build/gds --out build/lef $(CELLS)
+	$(TIMED) $(PYTHON) -m hedgedrail.views.lef --gds build/gds --out build/lef $(CELLS)
 
 # ---------------------------------------------------------------- extraction and views
 extract: cells lef
 	mkdir -p build/extracted
-	signoff extract $(CONFIG) $(LOGIC)
+	$(TIMED) signoff extract $(CONFIG) $(LOGIC)
 
 lib: extract
-	$(PYTHON) -m hedgedrail.characterise --netlists build/extracted --out build/lib $(CELLS)
+	$(TIMED) $(PYTHON) -m hedgedrail.characterise --netlists build/extracted --out build/lib $(CELLS)
 
 verilog: lib
-	$(PYTHON) -m hedgedrail.views.verilog --lib build/lib/hdr_hv_$(TYPICAL).lib --out build/verilog $(CELLS)
+	$(TIMED) $(PYTHON) -m hedgedrail.views.verilog --lib build/lib/hdr_hv_$(TYPICAL).lib --out build/verilog $(CELLS)
 
 views: lef lib verilog
 
 # ---------------------------------------------------------------- sign-off and tests
 signoff: views
-	signoff run $(CONFIG)
+	$(TIMED) signoff run $(CONFIG)
 
 pytest: views
-	$(PYTHON) -m pytest -q tests
+	$(TIMED) $(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
 test: views pytest pending
-	signoff run $(CONFIG)
+	TIMEFORMAT="time signoff: %R s"; time signoff run $(CONFIG)
 
 clean:
 	rm -rf build

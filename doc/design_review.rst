@@ -9,7 +9,7 @@ hedgedrail-hv design review
 1. Findings on the plan
 =======================
 
-The plan was reviewed before design work by reviewers who saw only the
+Before design work the plan went to three reviewers who saw only the
 statement of work and the plan, and who worked concrete cases through it. The
 table below keeps each finding with its failing case, its severity, the fix
 made to the plan and the test or run that covers it. The last column says
@@ -148,8 +148,8 @@ exists.
 3. Review of the buffered C-element
 ===================================
 
-The change of C1 adds eight devices to hdr_cdr_1, so the changed plan was
-reviewed again by a reviewer who saw only the statement of work and the plan.
+The change of C1 adds eight devices to hdr_cdr_1, so the changed plan
+went to a fresh reviewer who saw only the statement of work and the plan.
 The reviewer simulated schematics with assumed sizes; the findings are below.
 
 .. list-table::

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..catalogue import CELLS
+from . import write_each
 
 # ---------------------------------------------------------------- layers and grid
 BOUNDARY = (189, 0)
@@ -290,26 +291,8 @@ def main(argv=None):
         print(f"lef: {error}", file=sys.stderr)
         return 1
 
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    failed = []
-    for name in args.cells:
-        target = out / f"{name}.lef"
-        try:
-            text = abstract(name, args.gds, site)
-        except AbstractError as error:
-            print(f"lef: {name}: {error}", file=sys.stderr)
-            failed.append(name)
-            # A stale abstract would pass for this run's.
-            target.unlink(missing_ok=True)
-            continue
-        target.write_text(text)
-        print(f"lef: {name} -> {target}")
-
-    if failed:
-        print(f"lef: {len(failed)} of {len(args.cells)} cells failed: {' '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return write_each("lef", args.cells, args.out, ".lef",
+                      lambda name: abstract(name, args.gds, site), AbstractError)
 
 
 if __name__ == "__main__":

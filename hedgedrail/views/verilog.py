@@ -3,11 +3,11 @@
 # ---------------------------------------------------------------------------
 import argparse
 import sys
-from pathlib import Path
 
 from ..catalogue import CELLS
 from . import liberty
 from .liberty import LibertyError
+from . import write_each
 
 # ---------------------------------------------------------------- conventions
 TIMESCALE = "`timescale 1ns/1ps"
@@ -231,28 +231,12 @@ def main(argv=None):
         print(f"verilog: {error}", file=sys.stderr)
         return 1
 
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    failed = []
-    for name in args.cells:
-        target = out / f"{name}.v"
-        try:
-            if name not in CELLS:
-                raise ModelError(f"no cell {name} in the catalogue")
-            text = model_text(CELLS[name], library)
-        except (ModelError, LibertyError) as error:
-            print(f"verilog: {name}: {error}", file=sys.stderr)
-            failed.append(name)
-            # A stale model would pass for this run's.
-            target.unlink(missing_ok=True)
-            continue
-        target.write_text(text)
-        print(f"verilog: {name} -> {target}")
+    def make(name):
+        if name not in CELLS:
+            raise ModelError(f"no cell {name} in the catalogue")
+        return model_text(CELLS[name], library)
 
-    if failed:
-        print(f"verilog: {len(failed)} of {len(args.cells)} cells failed: {' '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return write_each("verilog", args.cells, args.out, ".v", make, (ModelError, LibertyError))
 
 
 if __name__ == "__main__":
