@@ -25,7 +25,7 @@ def _arguments(argv):
     parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice")
     parser.add_argument("--out", default="build/lib", help="folder of the Liberty files")
     parser.add_argument("--corner", help="only this corner")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs side by side")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs side by side")
     parser.add_argument("--limits", default="signoff/hdr_hv.limits.toml", help="file of the [[corner]] entries")
     parser.add_argument("--gds", default="build/gds", help="folder of the CELL.gds layouts")
     parser.add_argument("--work", default="build/characterise", help="folder of the ngspice runs")
