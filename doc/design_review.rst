@@ -32,8 +32,9 @@ exist yet is a row of signoff/pending.
      - high
      - Budget with 8-core and 2-core columns, pools sized to the core count,
        one ngspice process per 7 x 7 table, upset study only inside sign-off.
-     - The README's step-time table from a timed CI run on 8 cores exists.
-       A 2-core run before a release does not exist yet.
+     - The README's step-time table, from timed runs of .ci/run on 8 cores
+       and on 2 cores (taskset), exists for the cells built so far. The
+       budget of the whole library is not measured yet.
    * - R2
      - hdr_buf_4 and the tie cells had no use in the routed block, and greedy
        fill need not place every fill width, so sign-off's routed check fails.

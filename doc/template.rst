@@ -56,7 +56,21 @@ so the template is not final yet; it is listed in signoff/pending.
 3. Sign-off status
 ==================
 
-The template's cells (hdr_inv_1, hdr_cdr_1, hdr_tap_1 and the fill cells) are
-judged by the kit's DRC, abutment in every pair and flip, LVS, extraction and
-LEF in every run of ``signoff run signoff/hdr_hv.toml``. The result of the run
-that last changed this page is given in the README.
+The template's cells (hdr_inv_1, hdr_cdr_1, hdr_tap_1 and the three fill
+cells) are judged in every run of ``signoff run signoff/hdr_hv.toml``. The
+results below are those of that run inside ``bash .ci/run`` on a fresh clone
+of this landing, on this machine with 8 cores.
+
+==============  ===================  ==========================================
+Check           Items passed         Content
+==============  ===================  ==========================================
+drc             6 of 6               kit KLayout deck, density and antenna
+                                     rules not run
+abutment        1 of 1               every pair and flip of the row cells
+lvs             12 of 12             Magic and Netgen against cells/
+pex             6 of 6               capacitance only
+lef             18 of 18             size, pins and cover
+original        2 of 2               no cell equals a kit cell
+==============  ===================  ==========================================
+
+The template is not final until the routing trial of section 2 has run.

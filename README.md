@@ -63,7 +63,27 @@ of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item is listed in signoff/pending with its reason, and nothing is
 signed off while that list holds a row.
 
-## 4. Folders
+## 4. CI time
+
+Each make step prints its time as a line "time STEP: N s". The table below
+gives the times of `bash .ci/run` on a fresh clone of this landing with an
+empty HOME, on this machine with 8 cores, and of the same run restricted to
+2 cores with taskset. The budget is that of the plan for the whole library,
+19 minutes on 8 cores and 49 on 2, against the 60-minute CI limit.
+
+| Step                          | 8 cores (s) | 2 cores (s) |
+|-------------------------------|-------------|-------------|
+| setup (venv from PyPI)        | 53          | 50          |
+| cells                         | 4           | 4           |
+| lef                           | 0.4         | 0.4         |
+| extract                       | 2           | 2           |
+| lib (two corners)             | 68          | 206         |
+| verilog                       | 0.2         | 0.2         |
+| pytest                        | 71          | 72          |
+| signoff run                   | 33          | 74          |
+| whole .ci/run                 | 232         | 409         |
+
+## 5. Folders
 
 | Folder               | Content                                             |
 |----------------------|-----------------------------------------------------|
