@@ -3,94 +3,37 @@
 # ---------------------------------------------------------------------------
 import collections
 import itertools
-import re
 
+from ..views import liberty
 from .errors import CharacteriseError
 
+
 # ---------------------------------------------------------------- expressions
-_TOKEN = re.compile(r"\s*([A-Za-z_][\w]*|[01]|[!&|^()])")
-
-
 def parse(text):
-    """Liberty boolean: a name, 0, 1, ("!", a) or (operator, a, b)."""
-    tokens, at = [], 0
-    text = text.strip() or "1"
-    while at < len(text):
-        match = _TOKEN.match(text, at)
-        if not match:
-            raise CharacteriseError(f"cannot read the expression {text!r} at {text[at:at + 10]!r}")
-        tokens.append(match[1])
-        at = match.end()
-        while at < len(text) and text[at].isspace():
-            at += 1
-    tokens.reverse()
-
-    def peek():
-        return tokens[-1] if tokens else ""
-
-    def atom():
-        if not tokens:
-            raise CharacteriseError(f"the expression {text!r} ends early")
-        token = tokens.pop()
-        if token == "!":
-            return ("!", atom())
-        if token == "(":
-            value = either()
-            if peek() != ")":
-                raise CharacteriseError(f"the expression {text!r} has an open parenthesis")
-            tokens.pop()
-            return value
-        if token in ("0", "1"):
-            return int(token)
-        if token[0].isalpha() or token[0] == "_":
-            return token
-        raise CharacteriseError(f"cannot read the expression {text!r} at {token!r}")
-
-    def unequal():
-        value = atom()
-        while peek() == "^":
-            tokens.pop()
-            value = ("^", value, atom())
-        return value
-
-    def both():
-        value = unequal()
-        while peek() == "&":
-            tokens.pop()
-            value = ("&", value, unequal())
-        return value
-
-    def either():
-        value = both()
-        while peek() == "|":
-            tokens.pop()
-            value = ("|", value, both())
-        return value
-
-    tree = either()
-    if tokens:
-        raise CharacteriseError(f"cannot read the expression {text!r} at {tokens[-1]!r}")
-    return tree
+    """Liberty boolean as a tree of hedgedrail.views.liberty; empty is 1."""
+    try:
+        return liberty.parse_expression(text.strip() or "1")
+    except liberty.LibertyError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def names(tree):
-    if isinstance(tree, tuple):
-        return set().union(*map(names, tree[1:]))
-    return {tree} if isinstance(tree, str) else set()
+    return liberty.names_of(tree)
 
 
 def evaluate(tree, levels):
     """0 or 1; None where a level it needs is unknown."""
-    if isinstance(tree, int):
-        return tree
-    if isinstance(tree, str):
-        return levels[tree]
+    kind = tree[0]
+    if kind == "const":
+        return tree[1]
+    if kind == "name":
+        return levels[tree[1]]
     parts = [evaluate(part, levels) for part in tree[1:]]
     if None in parts:
         return None
-    if tree[0] == "!":
+    if kind == "not":
         return 1 - parts[0]
-    return {"&": min(parts), "|": max(parts), "^": sum(parts) % 2}[tree[0]]
+    return {"&": min(parts), "|": max(parts), "^": sum(parts) % 2}[kind]
 
 
 def condition(levels):

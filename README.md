@@ -66,7 +66,7 @@ signed off while that list holds a row.
 ## 4. CI time
 
 Each make step prints its time as a line "time STEP: N s". The table below
-gives the times of `bash .ci/run` on a fresh clone of this landing with an
+gives the times of `bash .ci/run` on fresh clones (commit d19aa89 on 8 cores, 1667491 on 2) with an
 empty HOME, on this machine with 8 cores, and of the same run restricted to
 2 cores with taskset. The budget is that of the plan for the whole library,
 19 minutes on 8 cores and 49 on 2, against the 60-minute CI limit.
