@@ -64,6 +64,13 @@ class DualRailCElement(ActiveColumnsCell):
     def _activecolumn(self, name, *elements, connect=False):
         return self.activecolumn(name=name, connect=connect, elements=elements)
 
+    def _gate_column(self, name, net, nmos_size, pmos_size):
+        """NMOS and PMOS on one gate; (column, poly knot)."""
+        nmos = self.nmos(name=f"{name}_nmos", net=net, w_size=nmos_size)
+        knot = self.polyknot(name=f"{name}_knot", net=net)
+        pmos = self.pmos(name=f"{name}_pmos", net=net, w_size=pmos_size)
+        return self._activecolumn(f"{name}_column", nmos, knot, pmos, connect=True), knot
+
     def build_generator(self):
         circuit = self.circuit
         size = self.SIZES
@@ -89,13 +96,10 @@ class DualRailCElement(ActiveColumnsCell):
             name="q_f_psd", net=q_f, nmos=False, neighbours=(size["driver"],))
         q_f_pin = self._strap(name="q_f_pin", elements=(q_f_nsd_tie, q_f_psd_tie), pin=True)
 
-        fb_driver_nmos = self.nmos(name="fb_driver_nmos", net=fb, w_size=size["driver"])
-        fb_driver_knot = self.polyknot(name="fb_driver_knot", net=fb)
-        fb_driver_pmos = self.pmos(name="fb_driver_pmos", net=fb, w_size=size["driver"])
-
-        f_inverter_nmos = self.nmos(name="f_inverter_nmos", net=f, w_size=size["inverter"])
-        f_inverter_knot = self.polyknot(name="f_inverter_knot", net=f)
-        f_inverter_pmos = self.pmos(name="f_inverter_pmos", net=f, w_size=size["inverter"])
+        fb_driver_column, fb_driver_knot = self._gate_column(
+            "fb_driver", fb, size["driver"], size["driver"])
+        f_inverter_column, f_inverter_knot = self._gate_column(
+            "f_inverter", f, size["inverter"], size["inverter"])
 
         fb_nsd, fb_nsd_tie = self._drain(
             name="fb_nsd", net=fb, nmos=True, neighbours=(size["inverter"],))
@@ -124,17 +128,10 @@ class DualRailCElement(ActiveColumnsCell):
         f_knot = self.m1knot(name="f_knot", net=f)
         f_strap = self._strap(name="f_strap", elements=(f_nsd_tie, f_knot, f_psd_tie))
 
-        f_keeper_nmos = self.nmos(name="f_keeper_nmos", net=t, w_size=size["keeper_nmos"])
-        f_keeper_knot = self.polyknot(name="f_keeper_knot", net=t)
-        f_keeper_pmos = self.pmos(name="f_keeper_pmos", net=t, w_size=size["keeper_pmos"])
-        f_keeper_column = self._activecolumn(
-            "f_keeper_column", f_keeper_nmos, f_keeper_knot, f_keeper_pmos, connect=True)
-
-        t_keeper_nmos = self.nmos(name="t_keeper_nmos", net=f, w_size=size["keeper_nmos"])
-        t_keeper_knot = self.polyknot(name="t_keeper_knot", net=f)
-        t_keeper_pmos = self.pmos(name="t_keeper_pmos", net=f, w_size=size["keeper_pmos"])
-        t_keeper_column = self._activecolumn(
-            "t_keeper_column", t_keeper_nmos, t_keeper_knot, t_keeper_pmos, connect=True)
+        f_keeper_column, f_keeper_knot = self._gate_column(
+            "f_keeper", t, size["keeper_nmos"], size["keeper_pmos"])
+        t_keeper_column, t_keeper_knot = self._gate_column(
+            "t_keeper", f, size["keeper_nmos"], size["keeper_pmos"])
 
         t_nsd, t_nsd_tie = self._drain(
             name="t_nsd", net=t, nmos=True, neighbours=(size["stack"], size["keeper_nmos"]))
@@ -177,17 +174,12 @@ class DualRailCElement(ActiveColumnsCell):
         tb_knot = self.m1knot(name="tb_knot", net=tb)
         tb_strap = self._strap(name="tb_strap", elements=(tb_nsd_tie, tb_knot, tb_psd_tie))
 
-        t_inverter_nmos = self.nmos(name="t_inverter_nmos", net=t, w_size=size["inverter"])
-        t_inverter_knot = self.polyknot(name="t_inverter_knot", net=t)
-        t_inverter_pmos = self.pmos(name="t_inverter_pmos", net=t, w_size=size["inverter"])
-        t_inverter_column = self._activecolumn(
-            "t_inverter_column", t_inverter_nmos, t_inverter_knot, t_inverter_pmos,
-            connect=True)
+        t_inverter_column, t_inverter_knot = self._gate_column(
+            "t_inverter", t, size["inverter"], size["inverter"])
         tb_pad = self.polypad(name="tb_pad", net=tb, left=t_inverter_column)
 
-        tb_driver_nmos = self.nmos(name="tb_driver_nmos", net=tb, w_size=size["driver"])
-        tb_driver_knot = self.polyknot(name="tb_driver_knot", net=tb)
-        tb_driver_pmos = self.pmos(name="tb_driver_pmos", net=tb, w_size=size["driver"])
+        tb_driver_column, tb_driver_knot = self._gate_column(
+            "tb_driver", tb, size["driver"], size["driver"])
 
         q_t_nsd, q_t_nsd_tie = self._drain(
             name="q_t_nsd", net=q_t, nmos=True, neighbours=(size["driver"],))
@@ -208,11 +200,9 @@ class DualRailCElement(ActiveColumnsCell):
         column = self._activecolumn
         activecolumns = (
             column("q_f_diffusion", q_f_nsd, q_f_psd),
-            column("fb_driver_column", fb_driver_nmos, fb_driver_knot, fb_driver_pmos,
-                   connect=True),
+            fb_driver_column,
             column("supply_left", self.vss_sd(name="vss_left"), self.vdd_sd(name="vdd_left")),
-            column("f_inverter_column", f_inverter_nmos, f_inverter_knot, f_inverter_pmos,
-                   connect=True),
+            f_inverter_column,
             column("fb_diffusion", fb_nsd, fb_psd),
             column("gap_left"),
             column("vss_set", self.vss_sd(name="vss_set")),
@@ -234,8 +224,7 @@ class DualRailCElement(ActiveColumnsCell):
             t_inverter_column,
             column("supply_right", self.vss_sd(name="vss_right"),
                    self.vdd_sd(name="vdd_right")),
-            column("tb_driver_column", tb_driver_nmos, tb_driver_knot, tb_driver_pmos,
-                   connect=True),
+            tb_driver_column,
             column("q_t_diffusion", q_t_nsd, q_t_psd),
         )
 

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from hedgedrail.characterise.corners import make_corner
+from hedgedrail.characterise.corners import read_corners
 from hedgedrail.characterise.errors import CharacteriseError
-from hedgedrail.characterise.spice import run
+from hedgedrail.characterise.spice import header, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-TYPICAL = make_corner({"name": "typ_3p30V_25C", "process": "tt", "vdd": 3.3, "temp": 25})
+TYPICAL, = (corner for corner in read_corners(ROOT / "signoff" / "hdr_hv.limits.toml")
+            if corner.name == "typ_3p30V_25C")
 
 
 def schematic_as_devices(path, folder):
@@ -25,19 +26,14 @@ def schematic_as_devices(path, folder):
 
 def bench_figure(bench, netlist, folder, name, replace=()):
     """Run a bench deck on one netlist at the typical corner; the figure it prints."""
-    from hedgedrail.characterise.corners import kit_root, MODEL_LIB
-
     lines = (ROOT / "benches" / bench).read_text().splitlines()
     body = "\n".join(lines[1:])
     for old, new in replace:
         assert old in body, f"{old!r} not in {bench}"
         body = body.replace(old, new)
     deck = "\n".join([
-        lines[0],
+        *header(lines[0].lstrip("* "), TYPICAL, netlist, supplies=False),
         f".param vdd={TYPICAL.vdd}",
-        f".lib {kit_root() / MODEL_LIB} {TYPICAL.section}",
-        f".temp {TYPICAL.temp}",
-        f".include \"{Path(netlist).resolve()}\"",
         body,
     ])
     log = run(folder, "bench", deck)

@@ -6,14 +6,17 @@ from pathlib import Path
 
 import pytest
 
-from hedgedrail.characterise.corners import MODEL_LIB, kit_root
+from hedgedrail.characterise.corners import read_corners
 from hedgedrail.characterise.errors import CharacteriseError
-from hedgedrail.characterise.spice import run
+from hedgedrail.characterise.spice import header, run
 from hedgedrail.views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL_LIB = ROOT / "lib" / "hdr_hv_typ_3p30V_25C.lib"
 EXTRACTED = ROOT / "build" / "extracted" / "hdr_cdr_1.spice"
+
+TYPICAL, = (corner for corner in read_corners(ROOT / "signoff" / "hdr_hv.limits.toml")
+            if corner.name == "typ_3p30V_25C")
 
 # grid point of the comparison: 0.1 ns input slew, 10 fF on each rail
 SLEW_ROW = 2
@@ -34,16 +37,11 @@ def internal_energy(library, output, related, kind):
     return table.indices, table.values[SLEW_ROW][LOAD_COLUMN]
 
 
-def supply_energy(folder, netlist, slew_ns, load_pf, vdd=3.3):
+def supply_energy(folder, netlist, slew_ns, load_pf):
     """pJ drawn from VDD by one set from the spacer, less the Q_T load's CV^2 and leakage."""
-    ramp = slew_ns / 0.6
+    ramp, vdd = slew_ns / 0.6, TYPICAL.vdd
     deck = "\n".join([
-        "* hdr_cdr_1 set energy",
-        f".lib {kit_root() / MODEL_LIB} mos_tt",
-        ".temp 25",
-        f".include \"{Path(netlist).resolve()}\"",
-        f"vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
+        *header("hdr_cdr_1 set energy", TYPICAL, netlist),
         f"vaf a_f 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
         f"vbf b_f 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
         f"vbt b_t 0 pwl(0 0 4n 0 4.05n {vdd})",
