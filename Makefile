@@ -2,18 +2,23 @@
 # Makefile  --  build, characterise and sign off the HV library
 # ---------------------------------------------------------------------------
 SHELL      := /bin/bash
-PYTHON_BIN ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.7/bin/python3) python3)
+PYTHON_BIN ?= python3
 VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 CONFIG     := signoff/hdr_hv.toml
 
 CELLS      := hdr_inv_1 hdr_cdr_1 hdr_tap_1 hdr_fill_1 hdr_fill_2 hdr_fill_4
 LOGIC      := hdr_inv_1 hdr_cdr_1
-CORNERS    := typ_3p30V_25C slow_3p00V_125C
 TYPICAL    := typ_3p30V_25C
 
-export PDK_ROOT ?= /opt/pdk
-export PDK      ?= ihp-sg13g2
+# kit location, given by the machine
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
+endif
+endif
+export PDK_ROOT
+export PDK := ihp-sg13g2
 
 # step timer, printed as "time STEP: N s"
 TIMED = TIMEFORMAT="time $@: %R s"; time
@@ -26,6 +31,8 @@ all: signoff
 setup: $(VENV)/.stamp
 
 $(VENV)/.stamp: requirements.txt
+	@$(PYTHON_BIN) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+	  { echo "setup: $(PYTHON_BIN) is older than Python 3.11, which the build needs (tomllib)" >&2; exit 1; }
 	$(TIMED) { $(PYTHON_BIN) -m venv $(VENV) && \
 	  $(PYTHON) -m pip install --quiet --no-input --disable-pip-version-check -r requirements.txt; }
 	touch $@

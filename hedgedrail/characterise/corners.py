@@ -33,7 +33,10 @@ class Corner:
 
 def kit_root():
     """The kit folder under PDK_ROOT, checked for the model library."""
-    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT
+    base = os.environ.get("PDK_ROOT", "").strip()
+    if not base:
+        raise CharacteriseError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    root = Path(base) / KIT
     if not (root / MODEL_LIB).is_file():
         raise CharacteriseError(f"no HV model library at {root / MODEL_LIB}; set PDK_ROOT")
     return root

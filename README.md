@@ -31,15 +31,18 @@ signoff/pending, which CI prints.
 ## 2. Commands
 
 Two commands do all the set-up and work. Both create the Python environment
-(.venv, pinned in requirements.txt) on first use.
+(.venv, pinned in requirements.txt) on first use with the `python3` found on
+PATH, which must be Python 3.11 or newer. Both need PDK_ROOT set to the folder
+that holds the ihp-sg13g2 kit, and stop with a message naming it otherwise.
 
 | Command     | Work                                                                  |
 |-------------|-----------------------------------------------------------------------|
 | `make`      | builds every layout and view, then runs the sign-off                  |
 | `make test` | builds, runs the project's tests (pytest), prints the pending list and runs the sign-off |
 
-CI runs `.ci/run`, which installs the missing Debian packages and then calls
-`make test`.
+CI runs `.ci/run`, which installs the missing Debian packages (python3-venv
+among them when `python3 -m venv` cannot make an environment), sets PDK_ROOT to
+the machine's kit location when it is unset, and then calls `make test`.
 
 ## 3. Tools
 
@@ -85,11 +88,15 @@ empty HOME, on this machine with 8 cores, and of the same run restricted to
 
 ## 5. Folders
 
+The folders of the repository and their content are listed below.
+
 | Folder               | Content                                             |
 |----------------------|-----------------------------------------------------|
-| hedgedrail/          | Python package: template, generators, views, characteriser |
+| hedgedrail/          | Python package: template, generators, views, characteriser, sizing study |
 | cells/               | schematics                                          |
+| benches/             | ngspice decks of the project's own benches          |
 | lef/, lib/, verilog/ | committed views, each rebuilt and compared in sign-off |
+| reports/             | short CSV reports of the studies, each naming its generator |
 | signoff/             | configuration, copy of the locked limits, pending list |
 | tests/               | pytest; tests/cases for own inputs, tests/faults for fault patches |
 | doc/                 | template, cells, design review                      |
