@@ -13,13 +13,13 @@ import numpy as np
 import pytest
 
 from hedgedrail.catalogue import CELLS, Arc, Cell
-from hedgedrail.characterise import liberty, measure, spice
+from hedgedrail.characterise import liberty, measure, pins, spice
 from hedgedrail.characterise.__main__ import main
 from hedgedrail.characterise.arcs import ArcJob, ArcResult, characterise_arc, figures, worst
 from hedgedrail.characterise.area import cell_area
 from hedgedrail.characterise.corners import MODEL_LIB, kit_root, make_corner, read_corners
 from hedgedrail.characterise.errors import CharacteriseError, MeasurementError
-from hedgedrail.characterise.grid import Grid
+from hedgedrail.characterise.grid import QUICK_SLEW_NS, SETTLE_NS, Grid, ramp_ns
 from hedgedrail.characterise.liberty import CellFigures, library_text
 from hedgedrail.characterise.logic import Logic, Side
 from hedgedrail.characterise.netlist import read_netlist
@@ -142,8 +142,8 @@ def test_output_that_does_not_settle_fails():
     with pytest.raises(MeasurementError, match="not settled"):
         measure.output_edge(time, np.linspace(0, 0.979 * 3.3, 11), 3.3, True, "slow")
     crossing, slew = measure.output_edge(time, np.linspace(0, 0.981 * 3.3, 11), 3.3, True, "settled")
-    assert crossing == pytest.approx(0.5 / 0.981 * 1e-9)
-    assert slew == pytest.approx(0.6 / 0.981 * 1e-9)
+    assert crossing == pytest.approx(0.5 / 0.981 * 1e-9, rel=1e-9, abs=0)
+    assert slew == pytest.approx(0.6 / 0.981 * 1e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("start, fails", [(0.11, True), (0.09, False)])
@@ -176,6 +176,16 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(CharacteriseError, match="no HV model library"):
+        kit_root()
+
+
+@pytest.mark.parametrize("value", [None, "", " "])
+def test_unset_kit_root_fails(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(CharacteriseError, match="PDK_ROOT is not set"):
         kit_root()
 
 
@@ -220,8 +230,157 @@ def test_stuck_output_writes_no_library(tmp_path):
     done = command("--netlists", str(tmp_path / "netlists"), "--gds", str(tmp_path / "gds"), "--out", str(tmp_path / "lib"),
                    "--work", str(tmp_path / "work"), "--corner", "typ_3p30V_25C", "--jobs", "1", "hdr_inv_1")
     assert done.returncode == 1
-    assert "Y" in done.stderr
+    assert re.search(r"hdr_inv_1 at typ_3p30V_25C: Y is at \d+ % of the supply in A, not at 0", done.stderr), done.stderr
     assert not (tmp_path / "lib" / "hdr_hv_typ_3p30V_25C.lib").exists()
+
+
+# ---------------------------------------------------------------- ngspice data files
+def _table_text(stop, rows=7):
+    """wrdata text of time, an output at the supply and an input current."""
+    return "".join(f" {time:.10e}  3.3000000000e+00  0.0000000000e+00 \n" for time in np.linspace(0, stop, rows))
+
+
+TABLE = _table_text(6e-9)
+
+
+def _first_output_as(word):
+    return TABLE.replace("3.3000000000e+00", word, 1)
+
+
+@pytest.mark.parametrize("text, said", [
+    pytest.param(None,                                 "ngspice wrote no",                    id="missing"),
+    pytest.param("",                                   "holds 0 numbers, not rows of 3",      id="empty"),
+    pytest.param(_table_text(5.9e-9),                  "ends at 5.9e-09 s, short of 6e-09 s", id="cut-a-step-short"),
+    pytest.param(_table_text(6e-9 * (1 - 2e-6)),       "short of 6e-09 s",                    id="cut-past-rounding"),
+    pytest.param(TABLE.rsplit(None, 1)[0],             "holds 20 numbers, not rows of 3",     id="ragged"),
+    pytest.param(TABLE + " 6.0000000000e-09 \n",       "holds 22 numbers, not rows of 3",     id="extra-number"),
+    pytest.param(_first_output_as("3.30000O0000e+00"), "holds text that is no number",        id="garbled"),
+    pytest.param("time v(y) i(va)\n" + TABLE,          "holds text that is no number",        id="heading"),
+    pytest.param(_first_output_as("nan"),              "holds a value that is not finite",    id="nan"),
+    pytest.param(_first_output_as("-nan"),             "holds a value that is not finite",    id="minus-nan"),
+    pytest.param(_first_output_as("inf"),              "holds a value that is not finite",    id="inf"),
+    pytest.param(_first_output_as("-inf"),             "holds a value that is not finite",    id="minus-inf"),
+    pytest.param(_first_output_as("1e999"),            "holds a value that is not finite",    id="overflow"),
+])
+def test_broken_data_file_fails(tmp_path, text, said):
+    path = tmp_path / "tour.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacteriseError, match=re.escape(said)):
+        spice.read_table(path, 3, until=6e-9)
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param(TABLE,                                id="at-the-stop"),
+    pytest.param(_table_text(6e-9 * (1 - 0.5e-6)),     id="within-rounding"),
+    pytest.param(_table_text(6.1e-9),                  id="past-the-stop"),
+    pytest.param(_first_output_as("1e308"),            id="huge-finite"),
+])
+def test_whole_data_file_reads(tmp_path, text):
+    path = tmp_path / "tour.txt"
+    path.write_text(text)
+    data = spice.read_table(path, 3, until=6e-9)
+    assert data.shape == (3, 7)
+    assert data[0, 0] == 0.0 and data[0, -1] >= 6e-9 * (1 - 1e-6)
+
+
+def test_data_file_at_the_tour_stop_reads(tmp_path):
+    # The tour's stop of 3 * 2 ns comes out one ulp above the 6e-09 that ngspice prints.
+    (tmp_path / "tour.txt").write_text(TABLE)
+    assert spice.read_table(tmp_path / "tour.txt", 3, until=3 * SETTLE_NS * 1e-9).shape == (3, 7)
+
+
+# ---------------------------------------------------------------- pin tour and leakage
+def _tour_waves(sides, levels, vdd, farads):
+    """Tour data of hdr_inv_1, with Y at levels[k] of the supply through step k."""
+    step, ramp = SETTLE_NS * 1e-9, ramp_ns(QUICK_SLEW_NS) * 1e-9
+    time = np.linspace(0, len(sides) * step, 6001)
+    output = np.asarray(levels, dtype=float)[np.minimum((time // step).astype(int), len(sides) - 1)] * vdd
+    current = np.zeros_like(time)
+    for k in range(1, len(sides)):
+        current[np.abs(time - k * step) < ramp / 2] = farads * vdd / ramp
+    return np.array([time, output, current])
+
+
+@pytest.mark.parametrize("step, off, said", [
+    (0, 0.11, "Y is at 89 % of the supply in !A, not at 1"),
+    (0, 0.09, None),
+    (1, 0.11, "Y is at 11 % of the supply in A, not at 0"),
+    (1, 0.09, None),
+])
+def test_state_lost_in_the_tour_fails(step, off, said):
+    cell = CELLS["hdr_inv_1"]
+    logic = Logic(cell)
+    sides = tour(logic)
+    job = PinJob(TYPICAL, cell.name, INVERTER, CASES)
+    levels = [logic.shown(*side)["Y"] for side in sides]
+    levels[step] = abs(levels[step] - off)
+    data = _tour_waves(sides, levels, TYPICAL.vdd, 6 * FF)
+
+    if said:
+        with pytest.raises(MeasurementError, match=re.escape(f"hdr_inv_1 at typ_3p30V_25C: {said}")):
+            pins._tour_figures(job, cell, logic, sides, data, ())
+        return
+    moves, settled = pins._tour_figures(job, cell, logic, sides, data, ())
+    assert [farads / FF for farads in moves["A"]] == [pytest.approx(6, rel=0.02)] * (len(sides) - 1)
+    assert settled == {side: {"y": pytest.approx(level * TYPICAL.vdd)} for side, level in zip(sides, levels)}
+
+
+LEAKAGE_LOG = """\
+No. of Data Rows : 1
+i(vvdd_0) = -1.592408930e-13
+v(y_0) = 3.2999999994e+00
+i(vvdd_1) = -1.533571812e-13
+v(y_1) = 1.6873621484e-10
+ngspice-45 done
+"""
+
+
+def _leakage(text):
+    cell = CELLS["hdr_inv_1"]
+    logic = Logic(cell)
+    return pins._leakage_figures(PinJob(TYPICAL, cell.name, INVERTER, CASES), cell, logic, logic.reachable(), text)
+
+
+def test_printed_operating_point_reads():
+    picowatts = [(when, watts * 1e12) for when, watts in _leakage(LEAKAGE_LOG)]
+    assert picowatts == [("!A", pytest.approx(0.1592408930 * 3.3)), ("A", pytest.approx(0.1533571812 * 3.3))]
+
+
+@pytest.mark.parametrize("text, label", [
+    pytest.param(LEAKAGE_LOG.replace("i(vvdd_1) = -1.533571812e-13\n", ""), "A",  id="no-current"),
+    pytest.param(LEAKAGE_LOG.replace("v(y_0) = 3.2999999994e+00\n", ""),    "!A", id="no-output"),
+    pytest.param(LEAKAGE_LOG.replace("v(y_0) = ", "v(y_0) : "),             "!A", id="other-layout"),
+    pytest.param("No. of Data Rows : 1\nngspice-45 done\n",                "!A", id="nothing-printed"),
+])
+def test_missing_operating_point_fails(text, label):
+    said = f"hdr_inv_1 at typ_3p30V_25C: ngspice printed no operating point for {label}"
+    with pytest.raises(MeasurementError, match=re.escape(said)):
+        _leakage(text)
+
+
+@pytest.mark.parametrize("name, value, label", [
+    pytest.param("i(vvdd_1)", "nan",  "A",  id="current-nan"),
+    pytest.param("i(vvdd_1)", "-inf", "A",  id="current-minus-inf"),
+    pytest.param("v(y_0)",    "nan",  "!A", id="output-nan"),
+])
+def test_operating_point_that_is_not_finite_fails(name, value, label):
+    text = re.sub(rf"^{re.escape(name)} = .*$", f"{name} = {value}", LEAKAGE_LOG, flags=re.M)
+    with pytest.raises(MeasurementError, match=re.escape(f"ngspice printed no operating point for {label}")):
+        _leakage(text)
+
+
+@pytest.mark.parametrize("watts, fails", [(-1e-15, True), (0.0, False), (1e-15, False)])
+def test_leakage_below_nothing_fails(watts, fails):
+    # ngspice gives the current into the source's plus node, so the drawn power is -i times vdd.
+    text = LEAKAGE_LOG.replace("i(vvdd_1) = -1.533571812e-13", f"i(vvdd_1) = {-watts / 3.3:.10e}")
+    if fails:
+        said = "hdr_inv_1 at typ_3p30V_25C: A draws -1e-15 W from VDD, less than nothing"
+        with pytest.raises(MeasurementError, match=re.escape(said)):
+            _leakage(text)
+    else:
+        when, drawn = _leakage(text)[1]
+        assert when == "A" and drawn * 1e12 == pytest.approx(watts * 1e12, rel=1e-6, abs=0)
 
 
 # ---------------------------------------------------------------- worst cases
@@ -249,6 +408,24 @@ def test_greatest_capacitance_is_taken_in_either_order():
     assert capacitance_of({"A": [3e-15, 1e-15]}) == {"A": 3e-15}
     with pytest.raises(MeasurementError):
         capacitance_of({"A": []})
+
+
+def test_greatest_capacitance_is_taken_pin_by_pin():
+    assert capacitance_of({"A": [1e-15, 3e-15], "B": [4e-15, 2e-15]}) == {"A": 3e-15, "B": 4e-15}
+    assert capacitance_of({"A": [3e-15, 1e-15], "B": [2e-15, 4e-15]}) == {"A": 3e-15, "B": 4e-15}
+
+
+def _two_rising_edges(first_ns, second_ns):
+    """An output that rises, falls back and rises again, each rise as long as given."""
+    time = np.array([0, 1, 1 + first_ns, 2, 2.1, 3, 3 + second_ns, 4]) * 1e-9
+    return time, np.array([0, 0, 1, 1, 0, 0, 1, 1]) * 3.3
+
+
+def test_last_output_edge_is_taken_in_either_order():
+    crossing, slew = measure.output_edge(*_two_rising_edges(0.1, 0.5), 3.3, True, "fast then slow")
+    assert (crossing * 1e9, slew * 1e9) == (pytest.approx(3.25), pytest.approx(0.3))
+    crossing, slew = measure.output_edge(*_two_rising_edges(0.5, 0.1), 3.3, True, "slow then fast")
+    assert (crossing * 1e9, slew * 1e9) == (pytest.approx(3.05), pytest.approx(0.06))
 
 
 # ---------------------------------------------------------------- states

@@ -2,6 +2,7 @@
 # hedgedrail/characterise/pins.py  --  pin capacitance and leakage of one cell
 # ---------------------------------------------------------------------------
 import collections
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -166,6 +167,8 @@ def _leakage_figures(job, cell, logic, states, text):
         try:
             amperes = float(printed[f"i(vvdd_{k})"])
             levels = {output: float(printed[f"v({spice.node(output)}_{k})"]) / vdd for output in cell.outputs}
+            if not all(math.isfinite(value) for value in (amperes, *levels.values())):
+                raise ValueError
         except (KeyError, ValueError):
             raise MeasurementError(f"{cell.name} at {job.corner.name}: ngspice printed no operating point for {label}") from None
         shown = logic.shown(*side)
