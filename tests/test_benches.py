@@ -24,8 +24,18 @@ def schematic_as_devices(path, folder):
     return out
 
 
-def bench_figure(bench, netlist, folder, name, replace=()):
-    """Run a bench deck on one netlist at the typical corner; the figure it prints."""
+def coupled_rails(capacitance, folder):
+    """The coupled-rails case with another value of its coupling capacitor."""
+    line = "CCOUPLE Q_T Q_F 3f"
+    text = (CASES / "cdr_coupled_rails.spice").read_text()
+    assert line in text, f"{line!r} not in cdr_coupled_rails.spice"
+    out = Path(folder) / "cdr_coupled_rails.spice"
+    out.write_text(text.replace(line, f"CCOUPLE Q_T Q_F {capacitance}"))
+    return out
+
+
+def bench_figures(bench, netlist, folder, names, replace=()):
+    """Run a bench deck on one netlist at the typical corner; the figures it prints."""
     lines = (ROOT / "benches" / bench).read_text().splitlines()
     body = "\n".join(lines[1:])
     for old, new in replace:
@@ -37,10 +47,19 @@ def bench_figure(bench, netlist, folder, name, replace=()):
         body,
     ])
     log = run(folder, "bench", deck)
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.M)
-    if len(found) != 1:
-        raise CharacteriseError(f"{bench} printed {name} {len(found)} times")
-    return float(found[0])
+
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.M)
+        if len(found) != 1:
+            raise CharacteriseError(f"{bench} printed {name} {len(found)} times")
+        figures[name] = float(found[0])
+    return figures
+
+
+def bench_figure(bench, netlist, folder, name, replace=()):
+    """The one named figure a bench deck prints."""
+    return bench_figures(bench, netlist, folder, (name,), replace)[name]
 
 
 # ---------------------------------------------------------------- rail isolation
@@ -52,8 +71,23 @@ def test_rail_isolation_passes_buffered_cell(tmp_path):
 def test_rail_isolation_fails_unbuffered_cell(tmp_path):
     shift = bench_figure("cdr_rail_isolation.sp", CASES / "cdr_unbuffered.spice", tmp_path, "qt_shift_pct")
 
-    # second simulation: about 313 ps against 908 ps on the schematic
+    # 190.5 %, 313 ps light against 908 ps heavy
     assert 100 < shift < 300
+
+
+def test_rail_isolation_fails_coupled_rails(tmp_path):
+    shift = bench_figure("cdr_rail_isolation.sp", CASES / "cdr_coupled_rails.spice", tmp_path, "qt_shift_pct")
+
+    # 3 fF coupling, 2.53 %
+    assert 2 < shift < 3
+
+
+def test_rail_isolation_passes_lighter_coupling(tmp_path):
+    netlist = coupled_rails("2f", tmp_path)
+    shift = bench_figure("cdr_rail_isolation.sp", netlist, tmp_path, "qt_shift_pct")
+
+    # 2 fF coupling, 1.64 %
+    assert 1 < shift < 2
 
 
 def test_rail_isolation_fails_without_cell(tmp_path):
@@ -69,15 +103,29 @@ def test_rail_overlap_zero_at_rule_loads(tmp_path):
     assert bench_figure("cdr_rail_overlap.sp", netlist, tmp_path, "overlap_ps") == 0
 
 
-def test_rail_overlap_seen_past_rule(tmp_path):
+def test_rail_overlap_seen_at_threshold(tmp_path):
     netlist = schematic_as_devices(ROOT / "cells" / "hdr_cdr_1.spice", tmp_path)
-    heavy = (("CF1 q_f1 0 21f", "CF1 q_f1 0 80f"), ("CT2 q_t2 0 21f", "CT2 q_t2 0 80f"))
-    assert bench_figure("cdr_rail_overlap.sp", netlist, tmp_path, "overlap_ps", heavy) > 0
+    threshold = (("CF1 q_f1 0 21f", "CF1 q_f1 0 66f"), ("CT2 q_t2 0 21f", "CT2 q_t2 0 65f"))
+    overlap = bench_figures("cdr_rail_overlap.sp", netlist, tmp_path, ("set_overlap", "reset_overlap"), threshold)
+
+    # Overlap starts at 66 fF on the set with 2.25 ps and at 65 fF on the
+    # reset with 1.5 ps, far past the 21 fF of the usage rule. A tran step
+    # finer than the deck's 2 ps moves either threshold by up to 1 fF.
+    assert overlap["set_overlap"] > 0
+    assert overlap["reset_overlap"] > 0
 
 
-def test_rail_overlap_reads_both_directions(tmp_path):
+def test_rail_overlap_zero_below_threshold(tmp_path):
     netlist = schematic_as_devices(ROOT / "cells" / "hdr_cdr_1.spice", tmp_path)
-    set_only = (("CF1 q_f1 0 21f", "CF1 q_f1 0 80f"),)
-    reset_only = (("CT2 q_t2 0 21f", "CT2 q_t2 0 80f"),)
-    assert bench_figure("cdr_rail_overlap.sp", netlist, tmp_path / "set", "overlap_ps", set_only) > 0
-    assert bench_figure("cdr_rail_overlap.sp", netlist, tmp_path / "reset", "overlap_ps", reset_only) > 0
+    below = (("CF1 q_f1 0 21f", "CF1 q_f1 0 65f"), ("CT2 q_t2 0 21f", "CT2 q_t2 0 64f"))
+    assert bench_figure("cdr_rail_overlap.sp", netlist, tmp_path, "overlap_ps", below) == 0
+
+
+def test_rail_overlap_fails_missing_netlist(tmp_path):
+    with pytest.raises(CharacteriseError, match="include file"):
+        bench_figure("cdr_rail_overlap.sp", tmp_path / "absent.spice", tmp_path, "overlap_ps")
+
+
+def test_rail_overlap_fails_missing_port(tmp_path):
+    with pytest.raises(CharacteriseError, match="ngspice failed"):
+        bench_figure("cdr_rail_overlap.sp", CASES / "cdr_missing_port.spice", tmp_path, "overlap_ps")
