@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # step timer, printed as "time STEP: N s"
 TIMED = TIMEFORMAT="time $@: %R s"; time
 
-.PHONY: all setup cells lef extract lib verilog views signoff pytest test pending clean
+.PHONY: all setup cells lef extract lib verilog views sizing signoff pytest test pending clean
 
 all: signoff
 
@@ -56,6 +56,10 @@ verilog: lib
 	$(TIMED) $(PYTHON) -m hedgedrail.views.verilog --lib build/lib/hdr_hv_$(TYPICAL).lib --out build/verilog $(CELLS)
 
 views: lef lib verilog
+
+# ---------------------------------------------------------------- studies
+sizing: setup
+	$(TIMED) $(PYTHON) -m hedgedrail.sizing --out reports
 
 # ---------------------------------------------------------------- sign-off and tests
 signoff: views
