@@ -9,12 +9,16 @@ hedgedrail-hv design review
 1. Findings on the plan
 =======================
 
-Before design work the plan went to three reviewers who saw only the
-statement of work and the plan, and who worked concrete cases through it. The
-table below keeps each finding with its failing case, its severity, the fix
-made to the plan and the test or run that covers it. The last column says
-whether that test or run exists in this repository yet; a cover that does not
-exist yet is a row of signoff/pending.
+Before design work the plan was read against the statement of work alone,
+in three separate passes (ordinary operation, limits and mode changes, and
+budgets), and concrete cases were worked through it step by step. The table
+below keeps each finding with its failing case, its severity, the fix made to
+the plan and the test or run that covers it. The failing cases and their
+figures are those of the plan's own review record (hedgedrail-hv design
+review, Section 2). The runs that gave them are not in this repository and
+were not repeated here, except where the last column names a run. That column
+also says whether the cover exists in this repository yet. A cover that does
+not exist yet is a row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +52,10 @@ exist yet is a row of signoff/pending.
      - high
      - Margin bench at tt, ss, ff, sf and fs, each at 3.0 and 3.6 V and -40
        and 125 C, plus 30 mismatch samples.
-     - The schematic sizing of hdr_cdr_1 was simulated at those 20 points
-       (doc/cells.rst). The margin configuration is not built yet (pending).
+     - The sizing study (``make sizing``, reports/cdr_keeper.csv) simulates
+       the hdr_cdr_1 schematic at those 20 points for three keeper widths
+       (doc/cells.rst). The margin configuration on the extracted cells and
+       the mismatch samples are not built yet (pending).
    * - R4
      - The margin criterion compared a figure with itself and had no bound at
        corners without Liberty.
@@ -117,12 +123,13 @@ exists.
      - Cover, and whether it exists
    * - C1
      - The outputs of hdr_cdr_1 were its storage nodes, so the Q_T delay
-       depended on the Q_F load. Simulated on the schematic at mos_tt, 3.3 V,
-       25 C: 313 ps with 1 fF on Q_F and 908 ps with 80 fF. The same holds for
+       depended on the Q_F load. Simulated at mos_tt, 3.3 V, 25 C on that
+       circuit (tests/cases/cdr_unbuffered.spice) by the sizing study: 312.5 ps
+       with 1 fF on Q_F and 907.9 ps with 80 fF. The same holds for
        hdr_rsnor_1 and hdr_rep_1.
      - high
-     - hdr_cdr_1 drives each rail through a two-inverter buffer; the delays
-       are then 441 and 442 ps. hdr_rep_1 gets the same buffers, and
+     - hdr_cdr_1 drives each rail through a two-inverter buffer. The delays
+       of the buffered schematic are then 441.4 and 441.7 ps (sizing study). hdr_rep_1 gets the same buffers, and
        hdr_rsnor_1 buffered outputs or delays measured with the other output
        loaded (both pending).
      - Sign-off spec row qt_load_coupling (bench rail_isolation, at most 2 %
@@ -149,9 +156,11 @@ exists.
 3. Review of the buffered C-element
 ===================================
 
-The change of C1 adds eight devices to hdr_cdr_1, so the changed plan
-went to a fresh reviewer who saw only the statement of work and the plan.
-The reviewer simulated schematics with assumed sizes; the findings are below.
+The change of C1 adds eight devices to hdr_cdr_1, so the changed plan was
+read once more against the statement of work alone, and schematics with
+assumed sizes were simulated. The findings are given below. A figure in this
+table that names no run or report comes from those schematic runs, which are
+not in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +174,10 @@ The reviewer simulated schematics with assumed sizes; the findings are below.
    * - B1
      - The two rails run through separate buffers, so nothing keeps Q_F
        falling before Q_T rises. With 1 fF on Q_T and 80 fF on Q_F both rails
-       are above VDD / 2 at once; the extracted cell shows 48 ps at both
-       library corners. A buffered NOR latch shows the same.
+       are above VDD / 2 at once, for 35.7 ps at the typical corner and
+       27.8 ps at the slow corner on the schematic (sizing study,
+       reports/cdr_rails.csv). A buffered NOR latch is expected to show the
+       same.
      - medium
      - The loads of a pair must differ by at most 20 fF (doc/cells.rst). A
        weaker output PMOS would keep the order but slows the rising edge into
@@ -189,9 +200,11 @@ The reviewer simulated schematics with assumed sizes; the findings are below.
      - Ramping the bottom input of a stack reads a lower trip point than the
        top one, so a bench that ramps B_T passes a keeper that fails on A_T.
      - medium
-     - The sizing ramped A_T, the worse input. The margin bench ramps each of
-       the four inputs and reports the worst per stack.
-     - Not built yet (margin bench, pending row with this rule).
+     - The margin bench ramps each of the four inputs and reports the worst
+       per stack.
+     - The sizing study ramps all four inputs on the schematic and finds A_T
+       and A_F the worse ones (reports/cdr_keeper.csv). The margin bench on
+       the extracted cells is not built yet (pending row with this rule).
    * - B4
      - Strike searches per corner rise from 32 to 56 with the larger cells,
        about 26 min on 2 cores at a 1 ps step, which breaks the CI budget.
