@@ -58,19 +58,40 @@ so the template is not final yet; it is listed in signoff/pending.
 
 The template's cells (hdr_inv_1, hdr_cdr_1, hdr_tap_1 and the three fill
 cells) are judged in every run of ``signoff run signoff/hdr_hv.toml``. The
-results below are those of that run inside ``bash .ci/run`` on a fresh clone
-of this landing, on this machine with 8 cores.
+table below lists every check of the sign-off run inside ``bash .ci/run`` on
+a fresh clone of commit f2232b8, on this machine with 8 cores, with the notes
+that the run printed. The run ended with SIGNOFF OPEN, because the routed
+check has no block to judge yet.
 
-==============  ===================  ==========================================
-Check           Items passed         Content
-==============  ===================  ==========================================
-drc             6 of 6               kit KLayout deck, density and antenna
-                                     rules not run
-abutment        1 of 1               every pair and flip of the row cells
-lvs             12 of 12             Magic and Netgen against cells/
-pex             6 of 6               capacitance only
-lef             18 of 18             size, pins and cover
-original        2 of 2               no cell equals a kit cell
-==============  ===================  ==========================================
+==============  ===================  ===============================================
+Check           Items passed         Content and notes of the run
+==============  ===================  ===============================================
+lock            2 of 2               limits file equal to the locked one
+drc             6 of 6               kit KLayout deck; density and antenna rules
+                                     not run
+abutment        1 of 1               row cells side by side in every pair and flip;
+                                     above and below, each cell meets itself and a
+                                     sample of the others
+lvs             12 of 12             Magic and Netgen against cells/; a tap's well
+                                     ties are not judged in its own cell
+pex             6 of 6               capacitance only, no wire resistance
+lef             18 of 18             size, site, pins and cover
+original        2 of 2               no cell equals a kit cell; cells without
+                                     devices are not compared
+routed          0 of 1 (open)        no routed block yet, a row of signoff/pending
+logic           13 of 13             extracted cells against Verilog and Liberty
+                                     functions; cells without outputs not simulated
+liberty         54 of 54             OpenSTA and Yosys read the Liberty files, which
+                                     agree with the other views
+arcs            66 of 66             Liberty tables against fresh ngspice runs; the
+                                     output energies of hdr_cdr_1 are not simulated,
+                                     since no legal input sequence shows them alone
+spec            2 of 2               qt_load_coupling and rail_overlap at both
+                                     library corners
+rebuilt         14 of 14             committed LEF, Liberty and Verilog equal the
+                                     rebuilt ones
+goals           not applicable       no goal has a bound
+faults          1 of 1               networks_swapped is caught by lvs
+==============  ===================  ===============================================
 
 The template is not final until the routing trial of section 2 has run.

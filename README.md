@@ -69,22 +69,25 @@ signed off while that list holds a row.
 ## 4. CI time
 
 Each make step prints its time as a line "time STEP: N s". The table below
-gives the times of `bash .ci/run` on fresh clones (commit d19aa89 on 8 cores, 1667491 on 2) with an
+gives the times of `bash .ci/run` on two fresh clones of commit f2232b8 with an
 empty HOME, on this machine with 8 cores, and of the same run restricted to
 2 cores with taskset. The budget is that of the plan for the whole library,
 19 minutes on 8 cores and 49 on 2, against the 60-minute CI limit.
 
 | Step                          | 8 cores (s) | 2 cores (s) |
 |-------------------------------|-------------|-------------|
-| setup (venv from PyPI)        | 53          | 50          |
-| cells                         | 4           | 4           |
-| lef                           | 0.4         | 0.4         |
+| setup (venv from PyPI)        | 39          | 34          |
+| cells                         | 3           | 3           |
+| lef                           | 0.3         | 0.3         |
 | extract                       | 2           | 2           |
-| lib (two corners)             | 68          | 206         |
-| verilog                       | 0.2         | 0.2         |
-| pytest                        | 71          | 72          |
-| signoff run                   | 33          | 74          |
-| whole .ci/run                 | 232         | 409         |
+| lib (two corners)             | 46          | 144         |
+| verilog                       | 0.1         | 0.1         |
+| pytest                        | 89          | 89          |
+| signoff run                   | 29          | 60          |
+| whole .ci/run                 | 215         | 338         |
+
+The sizing study (`make sizing`) is not part of CI. It took 92 s on 8 cores at
+commit 66a546f.
 
 ## 5. Folders
 
