@@ -8,7 +8,8 @@ import pytest
 
 from hedgedrail.characterise.corners import read_corners
 from hedgedrail.characterise.errors import CharacteriseError
-from hedgedrail.characterise.spice import header, run
+from hedgedrail.characterise.spice import run
+from hedgedrail.sizing.study import bench_deck, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -34,32 +35,15 @@ def coupled_rails(capacitance, folder):
     return out
 
 
-def bench_figures(bench, netlist, folder, names, replace=()):
+def bench_figures(bench, netlist, folder, names, loads=None):
     """Run a bench deck on one netlist at the typical corner; the figures it prints."""
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
-    body = "\n".join(lines[1:])
-    for old, new in replace:
-        assert old in body, f"{old!r} not in {bench}"
-        body = body.replace(old, new)
-    deck = "\n".join([
-        *header(lines[0].lstrip("* "), TYPICAL, netlist, supplies=False),
-        f".param vdd={TYPICAL.vdd}",
-        body,
-    ])
-    log = run(folder, "bench", deck)
-
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.M)
-        if len(found) != 1:
-            raise CharacteriseError(f"{bench} printed {name} {len(found)} times")
-        figures[name] = float(found[0])
-    return figures
+    deck = bench_deck(ROOT / "benches" / bench, TYPICAL, netlist, loads)
+    return figures(run(folder, "bench", deck), names, bench)
 
 
-def bench_figure(bench, netlist, folder, name, replace=()):
+def bench_figure(bench, netlist, folder, name, loads=None):
     """The one named figure a bench deck prints."""
-    return bench_figures(bench, netlist, folder, (name,), replace)[name]
+    return bench_figures(bench, netlist, folder, (name,), loads)[name]
 
 
 # ---------------------------------------------------------------- rail isolation
@@ -105,19 +89,20 @@ def test_rail_overlap_zero_at_rule_loads(tmp_path):
 
 def test_rail_overlap_seen_at_threshold(tmp_path):
     netlist = schematic_as_devices(ROOT / "cells" / "hdr_cdr_1.spice", tmp_path)
-    threshold = (("CF1 q_f1 0 21f", "CF1 q_f1 0 66f"), ("CT2 q_t2 0 21f", "CT2 q_t2 0 65f"))
+    threshold = {"CF1": 65, "CT2": 66}
     overlap = bench_figures("cdr_rail_overlap.sp", netlist, tmp_path, ("set_overlap", "reset_overlap"), threshold)
 
-    # Overlap starts at 66 fF on the set with 2.25 ps and at 65 fF on the
-    # reset with 1.5 ps, far past the 21 fF of the usage rule. A tran step
-    # finer than the deck's 2 ps moves either threshold by up to 1 fF.
+    # Overlap starts at 65 fF on the set with 2.25 ps and at 66 fF on the
+    # reset with 1.5 ps, far past the 21 fF of the usage rule. The figure
+    # resolves no finer than the deck's 2 ps step, and another solver setting
+    # or step moves either threshold by about 1 fF.
     assert overlap["set_overlap"] > 0
     assert overlap["reset_overlap"] > 0
 
 
 def test_rail_overlap_zero_below_threshold(tmp_path):
     netlist = schematic_as_devices(ROOT / "cells" / "hdr_cdr_1.spice", tmp_path)
-    below = (("CF1 q_f1 0 21f", "CF1 q_f1 0 65f"), ("CT2 q_t2 0 21f", "CT2 q_t2 0 64f"))
+    below = {"CF1": 64, "CT2": 65}
     assert bench_figure("cdr_rail_overlap.sp", netlist, tmp_path, "overlap_ps", below) == 0
 
 
