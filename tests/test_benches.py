@@ -8,8 +8,7 @@ import pytest
 
 from hedgedrail.characterise.corners import read_corners
 from hedgedrail.characterise.errors import CharacteriseError
-from hedgedrail.characterise.spice import run
-from hedgedrail.sizing.study import bench_deck, figures
+from hedgedrail.characterise.spice import bench_deck, printed, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -38,7 +37,7 @@ def coupled_rails(capacitance, folder):
 def bench_figures(bench, netlist, folder, names, loads=None):
     """Run a bench deck on one netlist at the typical corner; the figures it prints."""
     deck = bench_deck(ROOT / "benches" / bench, TYPICAL, netlist, loads)
-    return figures(run(folder, "bench", deck), names, bench)
+    return printed(run(folder, "bench", deck), names, bench)
 
 
 def bench_figure(bench, netlist, folder, name, loads=None):

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from hedgedrail.characterise import spice
 from hedgedrail.characterise.errors import CharacteriseError, MeasurementError
 from hedgedrail.sizing import study
 
@@ -133,18 +134,18 @@ def test_missing_netlist_stops_the_command(tmp_path):
 
 def test_bench_without_the_load_line_fails():
     with pytest.raises(CharacteriseError, match="0 lines of load CX9"):
-        study.bench_deck(BENCHES / study.OVERLAP[0], TYPICAL, CELL, {"CX9": 80})
+        spice.bench_deck(BENCHES / study.OVERLAP[0], TYPICAL, CELL, {"CX9": 80})
 
 
 def test_bench_load_line_is_replaced():
-    deck = study.bench_deck(BENCHES / study.OVERLAP[0], TYPICAL, CELL, study.OVERLAP[1])
+    deck = spice.bench_deck(BENCHES / study.OVERLAP[0], TYPICAL, CELL, study.OVERLAP[1])
     assert "CF1 q_f1 0 80f" in deck and "CT2 q_t2 0 80f" in deck
     assert "21f" not in deck
 
 
 # ---------------------------------------------------------------- ngspice output
 def test_figures_are_read():
-    assert study.figures(LOG, ["trip_a_t", "flip_a_t"], "log") == {"trip_a_t": 0.578239, "flip_a_t": 1.0}
+    assert spice.printed(LOG, ["trip_a_t", "flip_a_t"], "log") == {"trip_a_t": 0.578239, "flip_a_t": 1.0}
 
 
 @pytest.mark.parametrize("garbled, said", [
@@ -158,7 +159,7 @@ def test_figures_are_read():
 def test_garbled_figures_fail(garbled, said):
     text = LOG.replace("trip_a_t = 0.578239\n", garbled)
     with pytest.raises(MeasurementError, match=said):
-        study.figures(text, ["trip_a_t", "flip_a_t"], "log")
+        spice.printed(text, ["trip_a_t", "flip_a_t"], "log")
 
 
 def test_ngspice_failure_fails(tmp_path):

@@ -13,6 +13,7 @@ from ..catalogue import CELLS
 from .arcs import ArcJob, arc_folder_name, characterise_arc
 from .area import cell_area
 from .corners import read_corners
+from ..files import write_whole
 from .errors import CharacteriseError
 from .liberty import CellFigures, library_text
 from .netlist import read_netlist
@@ -87,13 +88,6 @@ def _characterise_corner(corner, cells, netlists, areas, work, pool):
     return figures
 
 
-def _write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
-
-
 def characterise(arguments):
     corners = read_corners(arguments.limits)
     if arguments.corner:
@@ -120,7 +114,7 @@ def characterise(arguments):
             started = time.monotonic()
             figures = _characterise_corner(corner, cells, netlists, areas, work, pool)
             path = out / f"hdr_hv_{corner.name}.lib"
-            _write(path, library_text(corner, figures))
+            write_whole(path, library_text(corner, figures))
             print(f"characterise: wrote {path} in {time.monotonic() - started:.1f} s "
                   f"with {arguments.jobs} processes", flush=True)
 

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # hedgedrail/characterise/spice.py  --  ngspice decks and runs
 # ---------------------------------------------------------------------------
+import math
 import re
 import shutil
 import subprocess
@@ -9,9 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from .corners import MODEL_LIB, OSDI_DIR, OSDI_FILES, kit_root
-from .errors import CharacteriseError
+from .errors import CharacteriseError, MeasurementError
 
 TIMEOUT_S = 900
+NUMBER    = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FAILURE   = re.compile(r"^.*(error|aborted|timestep too small|singular matrix|iteration limit).*$", re.I | re.M)
 
 # ---------------------------------------------------------------- solver
@@ -114,3 +116,41 @@ def input_wave(level, edges, vdd):
         volts += [level * vdd, (1 - level) * vdd]
         level = 1 - level
     return times, volts
+
+
+# ---------------------------------------------------------------- project benches
+def bench_deck(bench, corner, netlist, loads_ff=None):
+    """A bench of benches/ at one corner, each named load line set to its value in fF."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise CharacteriseError(f"no bench {bench}")
+    lines = bench.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise CharacteriseError(f"{bench} does not begin with a title line")
+
+    body = lines[1:]
+    for name, value in (loads_ff or {}).items():
+        found = [index for index, line in enumerate(body) if line.split()[:1] == [name]]
+        if len(found) != 1:
+            raise CharacteriseError(f"{bench.name} holds {len(found)} lines of load {name}, not 1")
+        words = body[found[0]].split()
+        body[found[0]] = " ".join([*words[:-1], f"{value:g}f"])
+
+    return "\n".join([*header(lines[0].lstrip("* "), corner, netlist, supplies=False),
+                      f".param vdd={corner.vdd:.9g}", OPTIONS, *body])
+
+
+def printed(log, names, where):
+    """{name: value} of the `name = value` lines of an ngspice log, each printed once as a finite number."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)}[ \t]*=[ \t]*(\S*)", log, flags=re.M | re.I)
+        if len(values) != 1:
+            raise MeasurementError(f"{where}: ngspice printed {name} {len(values)} times, not once")
+        if not NUMBER.fullmatch(values[0]):
+            raise MeasurementError(f"{where}: ngspice printed {name} = {values[0]!r}, which is no number")
+        value = float(values[0])
+        if not math.isfinite(value):
+            raise MeasurementError(f"{where}: ngspice printed {name} = {values[0]}, which is not finite")
+        found[name] = value
+    return found

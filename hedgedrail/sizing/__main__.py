@@ -8,6 +8,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..files import write_whole
 from ..characterise.errors import CharacteriseError
 from . import study
 
@@ -112,13 +113,6 @@ def _rails_table(rails, command):
     return "\n".join(lines) + "\n"
 
 
-def _write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
-
-
 def _place(corner, name):
     return f"{corner.section} {corner.vdd:.1f} V {corner.temp:g} C {name.upper()}"
 
@@ -151,8 +145,8 @@ def sizing(arguments, command):
     dc = study.check_dc(margins)
 
     out = Path(arguments.out)
-    _write(out / KEEPER_REPORT, _keeper_table(margins, command))
-    _write(out / RAILS_REPORT, _rails_table(rails, command))
+    write_whole(out / KEEPER_REPORT, _keeper_table(margins, command))
+    write_whole(out / RAILS_REPORT, _rails_table(rails, command))
     _summary(margins, rails, dc)
     print(f"sizing: wrote {out / KEEPER_REPORT} and {out / RAILS_REPORT} from {len(jobs)} jobs in "
           f"{time.monotonic() - started:.1f} s with {arguments.jobs} processes", flush=True)

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # hedgedrail/sizing/study.py  --  keeper and rail figures of hdr_cdr_1
 # ---------------------------------------------------------------------------
-import math
 import re
 import shutil
 from dataclasses import dataclass
@@ -42,8 +41,6 @@ ISOLATION     = ("cdr_rail_isolation.sp", {"CT1": 10, "CF1": 1, "CT2": 10, "CF2"
 OVERLAP       = ("cdr_rail_overlap.sp", {"CT1": 1, "CF1": 80, "CT2": 80, "CF2": 1},
                  (("overlap on set", "set_overlap", "CT1", "CF1"),
                   ("overlap on reset", "reset_overlap", "CT2", "CF2")))
-
-NUMBER        = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 def point(process, vdd, temp):
@@ -110,27 +107,6 @@ def keeper_netlist(source, width_um, folder):
     return out
 
 
-def bench_deck(bench, corner, netlist, loads_ff=None):
-    """A bench of benches/ at one corner, each named load line set to its value in fF."""
-    bench = Path(bench)
-    if not bench.is_file():
-        raise CharacteriseError(f"no bench {bench}")
-    lines = bench.read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise CharacteriseError(f"{bench} does not begin with a title line")
-
-    body = lines[1:]
-    for name, value in (loads_ff or {}).items():
-        found = [index for index, line in enumerate(body) if line.split()[:1] == [name]]
-        if len(found) != 1:
-            raise CharacteriseError(f"{bench.name} holds {len(found)} lines of load {name}, not 1")
-        words = body[found[0]].split()
-        body[found[0]] = " ".join([*words[:-1], f"{value:g}f"])
-
-    return "\n".join([*spice.header(lines[0].lstrip("* "), corner, netlist, supplies=False),
-                      f".param vdd={corner.vdd:.9g}", spice.OPTIONS, *body])
-
-
 def connections(ramped):
     """Nets of the cell ports, ramped input on ramp, the other input of its stack on hold."""
     stack = stack_of(ramped)
@@ -170,23 +146,6 @@ def dc_deck(corner, netlist, ramped):
               ".endc",
               ".end"]
     return "\n".join(lines)
-
-
-# ---------------------------------------------------------------- figures of a log
-def figures(log, names, where):
-    """{name: value} of the `name = value` lines of an ngspice log, each printed once as a finite number."""
-    found = {}
-    for name in names:
-        values = re.findall(rf"^{re.escape(name)}[ \t]*=[ \t]*(\S*)", log, flags=re.M | re.I)
-        if len(values) != 1:
-            raise MeasurementError(f"{where}: ngspice printed {name} {len(values)} times, not once")
-        if not NUMBER.fullmatch(values[0]):
-            raise MeasurementError(f"{where}: ngspice printed {name} = {values[0]!r}, which is no number")
-        value = float(values[0])
-        if not math.isfinite(value):
-            raise MeasurementError(f"{where}: ngspice printed {name} = {values[0]}, which is not finite")
-        found[name] = value
-    return found
 
 
 # ---------------------------------------------------------------- write margin
@@ -230,15 +189,15 @@ def margin_figures(job):
     where = f"keeper {job.width_um:g} um at {job.corner.name}"
     folder = _clean(job.folder)
 
-    log = spice.run(folder / "tran", "margin", bench_deck(job.bench, job.corner, job.netlist))
-    tran = figures(log, [f"{kind}_{name}" for kind in ("trip", "flip") for name in INPUTS], f"{where}, transient")
+    log = spice.run(folder / "tran", "margin", spice.bench_deck(job.bench, job.corner, job.netlist))
+    tran = spice.printed(log, [f"{kind}_{name}" for kind in ("trip", "flip") for name in INPUTS], f"{where}, transient")
 
     # One DC run per input, since a cell that flips in a shared sweep can send
     # the others through the solver's gmin stepping and over to the written state.
     dc = {}
     for name in INPUTS:
         log = spice.run(folder / f"dc_{name}", "margin_dc", dc_deck(job.corner, job.netlist, name))
-        dc.update(figures(log, [f"dc_trip_{name}"], f"{where}, DC sweep of {name}"))
+        dc.update(spice.printed(log, [f"dc_trip_{name}"], f"{where}, DC sweep of {name}"))
 
     trip = {name: tran[f"trip_{name}"] for name in INPUTS}
     flip = {name: tran[f"flip_{name}"] for name in INPUTS}
@@ -288,8 +247,8 @@ def rail_figures(job):
     """Delays or overlap times of one rail bench at one corner, in ps."""
     _, loads, wanted = job.setup
     where = f"{job.bench.name} on {job.label} at {job.corner.name}"
-    log = spice.run(_clean(job.folder), "rails", bench_deck(job.bench, job.corner, job.netlist, loads))
-    found = figures(log, [name for _, name, _, _ in wanted], where)
+    log = spice.run(_clean(job.folder), "rails", spice.bench_deck(job.bench, job.corner, job.netlist, loads))
+    found = spice.printed(log, [name for _, name, _, _ in wanted], where)
 
     rows = []
     for figure, name, true_load, false_load in wanted:
