@@ -49,6 +49,31 @@ for _rail, _pair, _value in (("T", "F", 1), ("F", "T", 0)):
                              "negative_unate" if _value else "positive_unate",
                              _when, start=1 - _value))
 
+# ---------------------------------------------------------------- single-rail C-element
+# Both inputs high drive IQ high, both low drive it low, and the keeper
+# holds it while they differ.
+_CSR_ARCS = tuple(
+    Arc(pin, edge, "Q", "positive_unate", {other: level}, start=1 - level)
+    for level, edge in ((1, "rise"), (0, "fall"))
+    for pin, other in (("A", "B"), ("B", "A"))
+)
+
+# ---------------------------------------------------------------- NOR RS latch
+_RSNOR_ARCS = (
+    Arc("S", "rise", "Q", "positive_unate", {"R": 0}, start=0),
+    Arc("S", "rise", "QN", "negative_unate", {"R": 0}, start=0),
+    Arc("R", "rise", "Q", "negative_unate", {"S": 0}, start=1),
+    Arc("R", "rise", "QN", "positive_unate", {"S": 0}, start=1),
+)
+
+# ---------------------------------------------------------------- dual-rail repeater
+_REP_ARCS = (
+    Arc("A_T", "rise", "Q_T", "positive_unate", {"A_F": 0}, start=0),
+    Arc("A_T", "rise", "Q_F", "negative_unate", {"A_F": 0}, start=0),
+    Arc("A_F", "rise", "Q_T", "negative_unate", {"A_T": 0}, start=1),
+    Arc("A_F", "rise", "Q_F", "positive_unate", {"A_T": 0}, start=1),
+)
+
 CELLS = {
     "hdr_inv_1": Cell(
         name="hdr_inv_1", ports=("A", "Y") + SUPPLIES,
@@ -71,6 +96,45 @@ CELLS = {
         )),
         state_outputs={"Q_T": "IQ", "Q_F": "!IQ"},
         arcs=tuple(_CDR_ARCS),
+    ),
+    "hdr_csr_1": Cell(
+        name="hdr_csr_1", ports=("A", "B", "Q") + SUPPLIES,
+        inputs=("A", "B"), outputs=("Q",),
+        kind="sequential",
+        statetable=("A B", (
+            ("H H", "-", "H"),
+            ("L L", "-", "L"),
+            ("H L", "-", "N"),
+            ("L H", "-", "N"),
+        )),
+        state_outputs={"Q": "IQ"},
+        arcs=_CSR_ARCS,
+    ),
+    "hdr_rsnor_1": Cell(
+        name="hdr_rsnor_1", ports=("S", "R", "Q", "QN") + SUPPLIES,
+        inputs=("S", "R"), outputs=("Q", "QN"),
+        kind="sequential",
+        legal="!(S & R)",
+        statetable=("S R", (
+            ("H L", "-", "H"),
+            ("L H", "-", "L"),
+            ("L L", "-", "N"),
+        )),
+        state_outputs={"Q": "IQ", "QN": "!IQ"},
+        arcs=_RSNOR_ARCS,
+    ),
+    "hdr_rep_1": Cell(
+        name="hdr_rep_1", ports=("A_T", "A_F", "Q_T", "Q_F") + SUPPLIES,
+        inputs=("A_T", "A_F"), outputs=("Q_T", "Q_F"),
+        kind="sequential",
+        legal="!(A_T & A_F)",
+        statetable=("A_T A_F", (
+            ("H L", "-", "H"),
+            ("L H", "-", "L"),
+            ("L L", "-", "N"),
+        )),
+        state_outputs={"Q_T": "IQ", "Q_F": "!IQ"},
+        arcs=_REP_ARCS,
     ),
     "hdr_tap_1": Cell(name="hdr_tap_1", ports=SUPPLIES, kind="physical"),
     "hdr_fill_1": Cell(name="hdr_fill_1", ports=SUPPLIES, kind="physical"),

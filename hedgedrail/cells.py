@@ -27,14 +27,18 @@ def _generators(factory):
         "hdr_fill_1": (lambda: factory.fill(width=1), {}),
         "hdr_fill_2": (lambda: factory.fill(width=2), {}),
         "hdr_fill_4": (lambda: factory.fill(width=4), {}),
-        "hdr_cdr_1": (lambda: _dual_rail_c_element(factory), {}),
+        "hdr_cdr_1": (lambda: _columns_cell(factory, "cdr", "celements", "DualRailCElement"), {}),
+        "hdr_csr_1": (lambda: _columns_cell(factory, "csr", "celements", "SingleRailCElement"), {}),
+        "hdr_rep_1": (lambda: _columns_cell(factory, "rep", "celements", "DualRailRepeater"), {}),
+        "hdr_rsnor_1": (lambda: _columns_cell(factory, "rsnor", "latches", "NorLatch"), {}),
     }
 
 
-def _dual_rail_c_element(factory):
-    from .cdr import DualRailCElement
+def _columns_cell(factory, name, module, class_name):
+    import importlib
 
-    return factory.new_cell(name="cdr", cell_class=DualRailCElement)
+    cell_class = getattr(importlib.import_module(f".{module}", __package__), class_name)
+    return factory.new_cell(name=name, cell_class=cell_class)
 
 
 def _finish(layout, flexcell_name, cell_name, ports, width_um):

@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
-# hedgedrail/cdr.py  --  flexcell generator of the dual-rail C-element
+# hedgedrail/celements.py  --  flexcell generators of the C-elements
 # ---------------------------------------------------------------------------
-from c4m.flexcell.activecolumnscell import ActiveColumnsCell, NSDT, PSDT
+from .columns import ColumnsCell
 
 
-class DualRailCElement(ActiveColumnsCell):
+class DualRailCElement(ColumnsCell):
     # device sizes, "min" or "max" per group
     SIZES = {
         "stack": "max",         # A_T, B_T, A_F, B_F
@@ -13,63 +13,6 @@ class DualRailCElement(ActiveColumnsCell):
         "inverter": "max",      # T -> TB, F -> FB
         "driver": "max",        # TB -> Q_T, FB -> Q_F
     }
-
-    def _rail_limit(self, nmos):
-        """Closest a signal Metal1 edge may come to the rail."""
-        canvas = self.canvas
-        if nmos:
-            return canvas._m1_vssrail_width + canvas._min_m1vssrail_space
-        return canvas._cell_height - canvas._m1_vddrail_width - canvas._min_m1vddrail_space
-
-    def _minimum_holds_contact(self, nmos):
-        canvas = self.canvas
-        columns = self.ac_canvas
-        reach = 0.5*columns._actcont_height + 0.5*columns._m1row_width
-        if nmos:
-            edge = columns._nact_bottom + canvas._nmos_min_w - reach
-            return edge >= self._rail_limit(nmos) - 1e-6
-        edge = columns._pact_top - canvas._pmos_min_w + reach
-        return edge <= self._rail_limit(nmos) + 1e-6
-
-    def _drain(self, *, name, net, nmos, neighbours):
-        """Signal diffusion, and the element that ties it to its Metal1 column."""
-        contacted = "max" in neighbours or self._minimum_holds_contact(nmos)
-        make = self.signal_nsd if nmos else self.signal_psd
-        diffusion = make(name=name, net=net, with_contact=contacted)
-        if contacted:
-            return diffusion, diffusion
-
-        # On a minimum device too short to hold a contact clear of the rail,
-        # flexcell puts the contact closer to the rail than the Metal1 spacing
-        # allows. The contact and a Metal1 knot are pinned one row inside the
-        # rail spacing instead, and flexcell runs the diffusion out to them.
-        half_row = 0.5*self.ac_canvas._m1row_width
-        limit = self._rail_limit(nmos)
-        y = self.tech.on_grid(limit + half_row if nmos else limit - half_row)
-        diffusion.contact._y = y
-        knot = self.m1knot(name=f"{name}_knot", net=net)
-        knot._y = y
-        return diffusion, knot
-
-    def _strap(self, *, name, elements, pin=False):
-        """Metal1 column through a diffusion pair, aligned on a contacted one."""
-        if not any(isinstance(element, (NSDT, PSDT)) for element in elements):
-            raise ValueError(
-                f"{name}: both diffusions sit between minimum devices, so no"
-                " contacted diffusion is left to align the Metal1 column on"
-            )
-        make = self.m1pin if pin else self.m1column
-        return make(name=name, elements=elements)
-
-    def _activecolumn(self, name, *elements, connect=False):
-        return self.activecolumn(name=name, connect=connect, elements=elements)
-
-    def _gate_column(self, name, net, nmos_size, pmos_size):
-        """NMOS and PMOS on one gate; (column, poly knot)."""
-        nmos = self.nmos(name=f"{name}_nmos", net=net, w_size=nmos_size)
-        knot = self.polyknot(name=f"{name}_knot", net=net)
-        pmos = self.pmos(name=f"{name}_pmos", net=net, w_size=pmos_size)
-        return self._activecolumn(f"{name}_column", nmos, knot, pmos, connect=True), knot
 
     def build_generator(self):
         circuit = self.circuit
