@@ -22,7 +22,7 @@ SUPPLY_NAMES = {"vdd": "VDD", "vss": "VSS"}
 def _generators(factory):
     """Cell name -> (flexcell cell, flexcell net -> port name)."""
     return {
-        "hdr_inv_1": (lambda: factory.inv(drive=1), {"i": "A", "nq": "Y"}),
+        "hdr_inv_1": (lambda: _columns_cell(factory, "inv", "gates", "Inverter"), {}),
         "hdr_tap_1": (lambda: factory.fill(well_tie=True), {}),
         "hdr_fill_1": (lambda: factory.fill(width=1), {}),
         "hdr_fill_2": (lambda: factory.fill(width=2), {}),
@@ -83,13 +83,16 @@ def build(names, out_dir):
     out_dir.mkdir(parents=True, exist_ok=True)
     for name, (flexcell, ports) in made.items():
         top = _finish(layout, flexcell.name, name, ports, flexcell.width)
+        if hasattr(flexcell, "finish_layout"):
+            flexcell.finish_layout(layout, top)
         expected = set(CELLS[name].ports)
         found = {shape.text.string for shape in top.shapes(layout.layer(*METAL1_TEXT)).each()
                  if shape.is_text()}
         if found != expected:
             raise SystemExit(f"cells: {name} labels {sorted(found)} differ from ports {sorted(expected)}")
         top.write(str(out_dir / f"{name}.gds"))
-        print(f"cells: {name} {flexcell.width:.2f} x {template.ROW_HEIGHT:.2f} um")
+        width = top.dbbox_per_layer(layout.layer(*BOUNDARY)).width()
+        print(f"cells: {name} {width:.2f} x {template.ROW_HEIGHT:.2f} um")
 
 
 def main(argv=None):

@@ -3,6 +3,20 @@
 # ---------------------------------------------------------------------------
 from c4m.flexcell.activecolumnscell import ActiveColumnsCell, NSDT, PSDT
 
+from .template import SITE_WIDTH
+
+TRACK_PITCH = 0.5*SITE_WIDTH
+
+
+class _Track:
+    """Stand-in left neighbour that holds a Metal1 column on a Metal2 track."""
+
+    def __init__(self, x):
+        self.x = x
+
+    async def _wait4x(self):
+        return self.x
+
 
 class ColumnsCell(ActiveColumnsCell):
     """ActiveColumnsCell with the drain, strap and gate helpers of the library."""
@@ -54,12 +68,23 @@ class ColumnsCell(ActiveColumnsCell):
         make = self.m1pin if pin else self.m1column
         return make(name=name, elements=elements)
 
-    def _activecolumn(self, name, *elements, connect=False):
-        return self.activecolumn(name=name, connect=connect, elements=elements)
+    def _activecolumn(self, name, *elements, connect=False, left=()):
+        return self.activecolumn(name=name, connect=connect, elements=elements, left=left)
 
-    def _gate_column(self, name, net, nmos_size, pmos_size):
+    def _gate_column(self, name, net, nmos_size, pmos_size, left=()):
         """NMOS and PMOS on one gate; (column, poly knot)."""
         nmos = self.nmos(name=f"{name}_nmos", net=net, w_size=nmos_size)
         knot = self.polyknot(name=f"{name}_knot", net=net)
         pmos = self.pmos(name=f"{name}_pmos", net=net, w_size=pmos_size)
-        return self._activecolumn(f"{name}_column", nmos, knot, pmos, connect=True), knot
+        return self._activecolumn(f"{name}_column", nmos, knot, pmos, connect=True, left=left), knot
+
+    def on_track(self, track):
+        """Left neighbour that keeps a Metal1 pin at or right of x = (track + 0.5) * 0.48 um.
+
+        Flexcell takes it as the left= of an m1pin; an active column refuses it.
+        """
+        # Flexcell has no absolute placement. A Metal1 column only waits for
+        # the x of its left neighbours, so a stand-in one column pitch short
+        # of the track keeps the strip on the track or right of it.
+        x = (track + 0.5)*TRACK_PITCH - self.ac_canvas._min_m1col_pitch
+        return _Track(self.tech.on_grid(x))

@@ -1,0 +1,263 @@
+# ---------------------------------------------------------------------------
+# hedgedrail/latches.py  --  flexcell generators of the RS latches
+# ---------------------------------------------------------------------------
+from .columns import ColumnsCell
+
+
+class NorLatch(ColumnsCell):
+    # device sizes, "min" or "max" per group
+    SIZES = {
+        "nor": "max",           # S, R and the cross-coupled gates
+        "inverter": "max",      # QI -> QB, QNI -> QNB
+        "driver": "max",        # QB -> Q, QNB -> QN
+    }
+
+    # Metal2 track of each pin strip, x = (k + 0.5) * 0.48 um
+    PIN_TRACKS = {
+        "QN": 1,
+        "S": 6,
+        "R": 14,
+        "Q": 19,
+    }
+
+    def build_generator(self):
+        circuit = self.circuit
+        size = self.SIZES
+        track = {pin: self.on_track(k) for pin, k in self.PIN_TRACKS.items()}
+
+        # nets
+        s = circuit.new_net(name="S", external=True)
+        r = circuit.new_net(name="R", external=True)
+        q = circuit.new_net(name="Q", external=True)
+        qn = circuit.new_net(name="QN", external=True)
+        qi = circuit.new_net(name="QI", external=False)
+        qni = circuit.new_net(name="QNI", external=False)
+        qb = circuit.new_net(name="QB", external=False)
+        qnb = circuit.new_net(name="QNB", external=False)
+        p_set = circuit.new_net(name="P_SET", external=False)
+        p_reset = circuit.new_net(name="P_RESET", external=False)
+
+        # QN driver
+        qn_nsd, qn_nsd_tie = self._drain(
+            name="qn_nsd", net=qn, nmos=True, neighbours=(size["driver"],))
+        qn_psd, qn_psd_tie = self._drain(
+            name="qn_psd", net=qn, nmos=False, neighbours=(size["driver"],))
+        qn_knot = self.m1knot(name="qn_knot", net=qn)
+        qn_strap = self._strap(name="qn_strap", elements=(qn_nsd_tie, qn_knot, qn_psd_tie))
+
+        qn_driver_column, qn_driver_knot = self._gate_column(
+            "qn_driver", qnb, size["driver"], size["driver"])
+
+        # QNB inverter
+        # QNB returns to the driver gate on the low row, over the supply and
+        # the active break. QNI reaches the inverter gate on the high row.
+        qnb_nsd, qnb_nsd_tie = self._drain(
+            name="qnb_nsd", net=qnb, nmos=True, neighbours=(size["inverter"],))
+        qnb_psd, qnb_psd_tie = self._drain(
+            name="qnb_psd", net=qnb, nmos=False, neighbours=(size["inverter"],))
+        qnb_knot = self.m1knot(name="qnb_knot", net=qnb)
+        qnb_strap = self._strap(name="qnb_strap", elements=(qnb_nsd_tie, qnb_knot, qnb_psd_tie))
+        qnb_column = self._activecolumn("qnb_diffusion", qnb_nsd, qnb_psd)
+        qnb_pad = self.polypad(name="qnb_pad", net=qnb, left=qn_strap)
+        qnb_row = self.m1row(name="qnb_row", elements=(qnb_pad, qnb_knot))
+
+        # The first diffusion keeps half the active space to the cell edge,
+        # which holds its strap 0.015 um right of track 0. QN gets its own
+        # strip on track 1, above the QNB row.
+        qn_pin_knot = self.m1knot(name="qn_pin_knot", net=qn)
+        qn_pin = self.m1pin(
+            name="qn_pin", elements=qn_pin_knot, left=track["QN"], bottom=qnb_pad)
+
+        qnb_inverter_column, qnb_inverter_knot = self._gate_column(
+            "qnb_inverter", qni, size["inverter"], size["inverter"])
+        qnb_inverter_pad = self.polypad(name="qnb_inverter_pad", net=qni, left=qnb_column)
+
+        # set NOR
+        s_column, s_knot = self._gate_column("s_gate", s, size["nor"], size["nor"])
+
+        qni_nsd, qni_nsd_tie = self._drain(
+            name="qni_nsd", net=qni, nmos=True, neighbours=(size["nor"],))
+        p_set_psd = self.signal_psd(name="p_set_psd", net=p_set, with_contact=False)
+
+        set_feedback_column, set_feedback_knot = self._gate_column(
+            "set_feedback", qi, size["nor"], size["nor"])
+
+        qni_psd, qni_psd_tie = self._drain(
+            name="qni_psd", net=qni, nmos=False, neighbours=(size["nor"],))
+
+        # reset NOR
+        qi_psd, qi_psd_tie = self._drain(
+            name="qi_psd", net=qi, nmos=False, neighbours=(size["nor"],))
+        reset_output_column = self._activecolumn(
+            "reset_output", self.vss_sd(name="vss_reset_inner"), qi_psd)
+
+        reset_feedback_column, reset_feedback_knot = self._gate_column(
+            "reset_feedback", qni, size["nor"], size["nor"])
+
+        # The QNI pad keeps one poly space from the QI PMOS drain, and the QI
+        # NMOS drain one Metal1 pitch from the pad.
+        reset_feedback_pad = self.polypad(
+            name="reset_feedback_pad", net=qni, left=reset_output_column)
+
+        qi_nsd, qi_nsd_tie = self._drain(
+            name="qi_nsd", net=qi, nmos=True, neighbours=(size["nor"],))
+        p_reset_psd = self.signal_psd(name="p_reset_psd", net=p_reset, with_contact=False)
+        reset_diffusion_column = self.activecolumn(
+            name="reset_diffusion", connect=False,
+            elements=(qi_nsd, p_reset_psd), left=reset_feedback_pad)
+
+        r_column, r_knot = self._gate_column("r_gate", r, size["nor"], size["nor"])
+
+        # QB inverter
+        # The QI pad keeps one poly space from the R gate and the inverter
+        # gate one more from the pad.
+        qb_inverter_pad = self.polypad(name="qb_inverter_pad", net=qi, left=r_column)
+        qb_inverter_column, qb_inverter_knot = self._gate_column(
+            "qb_inverter", qi, size["inverter"], size["inverter"], left=qb_inverter_pad)
+
+        qb_nsd, qb_nsd_tie = self._drain(
+            name="qb_nsd", net=qb, nmos=True, neighbours=(size["inverter"],))
+        qb_psd, qb_psd_tie = self._drain(
+            name="qb_psd", net=qb, nmos=False, neighbours=(size["inverter"],))
+        qb_knot = self.m1knot(name="qb_knot", net=qb)
+        qb_strap = self._strap(name="qb_strap", elements=(qb_nsd_tie, qb_knot, qb_psd_tie))
+        qb_pad = self.polypad(name="qb_pad", net=qb, left=qb_strap)
+        qb_row = self.m1row(name="qb_row", elements=(qb_knot, qb_pad))
+
+        # Q driver
+        q_driver_column, q_driver_knot = self._gate_column(
+            "q_driver", qb, size["driver"], size["driver"])
+
+        q_nsd, q_nsd_tie = self._drain(
+            name="q_nsd", net=q, nmos=True, neighbours=(size["driver"],))
+        q_psd, q_psd_tie = self._drain(
+            name="q_psd", net=q, nmos=False, neighbours=(size["driver"],))
+        q_knot = self.m1knot(name="q_knot", net=q)
+        q_strap = self._strap(name="q_strap", elements=(q_nsd_tie, q_knot, q_psd_tie))
+
+        # The Q strap lands 0.06 um left of track 20. Q gets its own strip on
+        # track 19, below the QB row and over the driver gate, and the Q
+        # diffusion is held right of it to keep the strap clear.
+        q_pin_knot = self.m1knot(name="q_pin_knot", net=q)
+        q_pin = self.m1pin(name="q_pin", elements=q_pin_knot, left=track["Q"], top=qb_pad)
+
+        # Flexcell takes the cell width from the last diffusion's own contact,
+        # which a pinned contact does not give.
+        if not (q_nsd.with_contact and q_psd.with_contact):
+            raise ValueError(
+                "q_diffusion: the last column needs contacts of its own;"
+                " keep the driver group at 'max'"
+            )
+
+        # QNI crossing
+        # QNI climbs from its NMOS drain to the high row and meets its PMOS
+        # drain there, so the high row carries it over the S pin to the QNB
+        # inverter and under the QI PMOS drain to the reset pad.
+        qni_low_knot = self.m1knot(name="qni_low_knot", net=qni)
+        qni_high_knot = self.m1knot(name="qni_high_knot", net=qni)
+        qni_low_strap = self._strap(name="qni_low_strap", elements=(qni_nsd_tie, qni_low_knot))
+        qni_high_strap = self._strap(name="qni_high_strap", elements=(qni_high_knot, qni_psd_tie))
+        qni_row = self.m1row(name="qni_row", elements=(
+            qnb_inverter_pad, qni_low_knot, qni_high_knot, reset_feedback_pad))
+
+        # QI crossing
+        # QI runs on the low row, under QNI, from the set gate to the QB
+        # inverter, and reaches its PMOS drain over the reset gate on the
+        # PMOS contact row.
+        qi_low_knot = self.m1knot(name="qi_low_knot", net=qi)
+        qi_high_knot = self.m1knot(name="qi_high_knot", net=qi)
+        set_feedback_pad = self.polypad(
+            name="set_feedback_pad", net=qi, left=qni_low_strap)
+        qi_strap = self._strap(
+            name="qi_strap", elements=(qi_nsd_tie, qi_low_knot, qi_high_knot))
+        qi_row = self.m1row(name="qi_row", elements=(
+            set_feedback_pad, qi_low_knot, qb_inverter_pad))
+        qi_top_row = self.m1row(name="qi_top_row", elements=(qi_psd_tie, qi_high_knot))
+
+        # input pins
+        # Both pins are strips of their own, joined to their pads on a row.
+        # S stops below the QNI row and R starts above the QI row.
+        s_pad = self.polypad(name="s_pad", net=s, left=qnb_inverter_column)
+        s_pin_knot = self.m1knot(name="s_pin_knot", net=s)
+        s_pin = self.m1pin(
+            name="s_pin", elements=s_pin_knot, top=qni_row,
+            left=(qnb_inverter_pad, track["S"]))
+        s_row = self.m1row(name="s_row", elements=(s_pin_knot, s_pad))
+
+        r_pad = self.polypad(name="r_pad", net=r, left=(reset_feedback_pad, qi_strap))
+        r_pin_knot = self.m1knot(name="r_pin_knot", net=r)
+        r_pin = self.m1pin(
+            name="r_pin", elements=r_pin_knot, bottom=qi_row,
+            left=(r_pad, track["R"]))
+        r_row = self.m1row(name="r_row", elements=(r_pad, r_pin_knot))
+
+        # The active is broken inside each buffer and once between the NOR
+        # gates, whose PMOS stacks share no drain.
+        column = self._activecolumn
+        activecolumns = (
+            column("qn_diffusion", qn_nsd, qn_psd),
+            qn_driver_column,
+            column("supply_left", self.vss_sd(name="vss_left"), self.vdd_sd(name="vdd_left")),
+            column("gap_left"),
+            qnb_column,
+            qnb_inverter_column,
+            column("supply_set", self.vss_sd(name="vss_set_outer"),
+                   self.vdd_sd(name="vdd_set")),
+            s_column,
+            column("set_diffusion", qni_nsd, p_set_psd),
+            set_feedback_column,
+            column("set_output", self.vss_sd(name="vss_set_inner"), qni_psd),
+            column("gap"),
+            reset_output_column,
+            reset_feedback_column,
+            reset_diffusion_column,
+            r_column,
+            column("supply_reset", self.vss_sd(name="vss_reset_outer"),
+                   self.vdd_sd(name="vdd_reset")),
+            qb_inverter_column,
+            column("qb_diffusion", qb_nsd, qb_psd),
+            column("gap_right"),
+            column("supply_right", self.vss_sd(name="vss_right"),
+                   self.vdd_sd(name="vdd_right")),
+            q_driver_column,
+            self.activecolumn(name="q_diffusion", connect=False, left=q_pin,
+                              elements=(q_nsd, q_psd)),
+        )
+
+        # poly rows
+        low_polyrow = self.multipolyrow(name="low_polyrow", rows=(
+            self.polyrow(name="qnb_polyrow", elements=(qn_driver_knot, qnb_pad)),
+            self.polyrow(name="s_polyrow", elements=(s_pad, s_knot)),
+            self.polyrow(name="set_feedback_polyrow",
+                         elements=(set_feedback_pad, set_feedback_knot)),
+            self.polyrow(name="qb_inverter_polyrow",
+                         elements=(qb_inverter_pad, qb_inverter_knot)),
+        ))
+        high_polyrow = self.multipolyrow(name="high_polyrow", rows=(
+            self.polyrow(name="qnb_inverter_polyrow",
+                         elements=(qnb_inverter_knot, qnb_inverter_pad)),
+            self.polyrow(name="reset_feedback_polyrow",
+                         elements=(reset_feedback_pad, reset_feedback_knot)),
+            self.polyrow(name="r_polyrow", elements=(r_pad, r_knot)),
+            self.polyrow(name="qb_polyrow", elements=(qb_pad, q_driver_knot)),
+        ))
+
+        # metal1 rows
+        qn_row = self.m1row(name="qn_row", elements=(qn_knot, qn_pin_knot))
+        q_row = self.m1row(name="q_row", elements=(q_pin_knot, q_knot))
+        low_m1row = self.multim1row(name="low_m1row", rows=(qnb_row, s_row, qi_row, q_row))
+        high_m1row = self.multim1row(name="high_m1row", rows=(qn_row, qni_row, r_row, qb_row))
+        m1rows = (low_m1row, high_m1row, qi_top_row.multim1row)
+
+        # metal1 columns, left to right
+        m1columns = (
+            qn_strap, qn_pin, qnb_strap, s_pin, qni_low_strap, qni_high_strap,
+            qi_strap, r_pin, qb_strap, q_pin, q_strap,
+        )
+
+        return self.constraints(
+            activecolumns=activecolumns,
+            polyrows=(low_polyrow, high_polyrow),
+            m1rows=m1rows,
+            m1columns=tuple(strap.multim1column for strap in m1columns),
+        )
