@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# tests/test_benches.py  --  the sign-off benches of hdr_cdr_1 on known circuits
+# tests/test_benches.py  --  the sign-off benches on known circuits
 # ---------------------------------------------------------------------------
 import re
 from pathlib import Path
@@ -113,3 +113,92 @@ def test_rail_overlap_fails_missing_netlist(tmp_path):
 def test_rail_overlap_fails_missing_port(tmp_path):
     with pytest.raises(CharacteriseError, match="ngspice failed"):
         bench_figure("cdr_rail_overlap.sp", CASES / "cdr_missing_port.spice", tmp_path, "overlap_ps")
+
+
+# ---------------------------------------------------------------- repeater and latch rails
+def coupled_schematic(cell, first, second, capacitance, folder):
+    """The cell's schematic as devices, with a capacitor between two of its outputs."""
+    text = re.sub(r"^M", "X", (ROOT / "cells" / f"{cell}.spice").read_text(), flags=re.M)
+    end = f".ends {cell}"
+    assert end in text, f"{end!r} not in the schematic of {cell}"
+    out = Path(folder) / f"{cell}_coupled.spice"
+    out.write_text(text.replace(end, f"CCOUPLE {first} {second} {capacitance}\n{end}"))
+    return out
+
+
+# bench, output pair, printed figure, cell, one-inverter case, overlap loads, first overlapping load (fF)
+RAIL_PAIRS = {
+    "hdr_rep_1": ("rep_rail_isolation.sp", ("Q_T", "Q_F"), "qt_shift_pct",
+                  "rep_rail_overlap.sp", "rep_one_inverter.spice", ("CF1", "CT2"), 63),
+    "hdr_rsnor_1": ("rsnor_output_isolation.sp", ("Q", "QN"), "q_shift_pct",
+                    "rsnor_output_overlap.sp", "rsnor_one_inverter.spice", ("CN1", "CQ2"), 77),
+}
+
+
+@pytest.mark.parametrize("cell", RAIL_PAIRS)
+def test_pair_isolation_passes_schematic(cell, tmp_path):
+    bench, _, figure, *_ = RAIL_PAIRS[cell]
+    netlist = schematic_as_devices(ROOT / "cells" / f"{cell}.spice", tmp_path)
+    assert 0 <= bench_figure(bench, netlist, tmp_path, figure) < 2
+
+
+@pytest.mark.parametrize("cell", RAIL_PAIRS)
+def test_pair_isolation_is_the_delay_change(cell, tmp_path):
+    bench, pair, figure, *_ = RAIL_PAIRS[cell]
+    netlist = coupled_schematic(cell, *pair, "3f", tmp_path)
+    found = bench_figures(bench, netlist, tmp_path, ("delay_light", "delay_heavy", figure))
+    light, heavy = found["delay_light"], found["delay_heavy"]
+    assert found[figure] == pytest.approx(100 * abs(heavy - light) / light, rel=1e-4)
+
+
+@pytest.mark.parametrize("cell, capacitance, low, high", [
+    # 3 fF: 2.86 % (hdr_rep_1) and 2.68 % (hdr_rsnor_1); 2 fF: 1.83 % and 1.71 %
+    ("hdr_rep_1", "3f", 2, 3.5), ("hdr_rep_1", "2f", 1, 2),
+    ("hdr_rsnor_1", "3f", 2, 3.5), ("hdr_rsnor_1", "2f", 1, 2),
+])
+def test_pair_isolation_either_side_of_limit(cell, capacitance, low, high, tmp_path):
+    bench, pair, figure, *_ = RAIL_PAIRS[cell]
+    netlist = coupled_schematic(cell, *pair, capacitance, tmp_path)
+    assert low < bench_figure(bench, netlist, tmp_path, figure) < high
+
+
+@pytest.mark.parametrize("cell", RAIL_PAIRS)
+def test_pair_overlap_zero_at_rule_loads(cell, tmp_path):
+    overlap_bench = RAIL_PAIRS[cell][3]
+    netlist = schematic_as_devices(ROOT / "cells" / f"{cell}.spice", tmp_path)
+    assert bench_figure(overlap_bench, netlist, tmp_path, "overlap_ps") == 0
+
+
+@pytest.mark.parametrize("cell", RAIL_PAIRS)
+def test_pair_overlap_fails_one_inverter_per_output(cell, tmp_path):
+    overlap_bench, case = RAIL_PAIRS[cell][3:5]
+
+    # 240 ps (hdr_rep_1) and 270 ps (hdr_rsnor_1) at 1 and 21 fF
+    assert 150 < bench_figure(overlap_bench, CASES / case, tmp_path, "overlap_ps") < 400
+
+
+@pytest.mark.parametrize("cell", RAIL_PAIRS)
+@pytest.mark.parametrize("side", (0, 1))
+def test_pair_overlap_threshold(cell, side, tmp_path):
+    overlap_bench, _, loads, first = RAIL_PAIRS[cell][3:]
+    netlist = schematic_as_devices(ROOT / "cells" / f"{cell}.spice", tmp_path)
+    name = ("set_overlap", "reset_overlap")[side]
+
+    # Overlap starts at 63 fF (hdr_rep_1) and 77 fF (hdr_rsnor_1) on the heavy
+    # output of one edge, with 1 fF on the other output and the other edge
+    # at its bench loads, in whole-fF steps. The figure resolves no finer
+    # than the deck's 2 ps step, so a threshold can move by 1 fF with both
+    # edges loaded at once.
+    at = bench_figure(overlap_bench, netlist, tmp_path / "at", name, {loads[side]: first})
+    below = bench_figure(overlap_bench, netlist, tmp_path / "below", name, {loads[side]: first - 1})
+    assert at > 0
+    assert below == 0
+
+
+@pytest.mark.parametrize("cell", RAIL_PAIRS)
+def test_pair_benches_fail_missing_netlist(cell, tmp_path):
+    bench, _, figure, overlap_bench, *_ = RAIL_PAIRS[cell]
+    with pytest.raises(CharacteriseError, match="include file"):
+        bench_figure(bench, tmp_path / "absent.spice", tmp_path, figure)
+    with pytest.raises(CharacteriseError, match="include file"):
+        bench_figure(overlap_bench, tmp_path / "absent.spice", tmp_path, "overlap_ps")

@@ -215,4 +215,259 @@ library (views_typ) {
       }
     }
   }
+
+  cell (hdr_csr_1) {
+    area : 45.1584;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    statetable ("A B", "IQ") {
+      table : "H H : - : H, \
+               L L : - : L, \
+               H L : - : N, \
+               L H : - : N";
+    }
+    pin (IQ) { direction : internal; internal_node : IQ; }
+    pin (A) { direction : input; capacitance : 0.0018; }
+    pin (B) { direction : input; capacitance : 0.0018; }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "B & !IQ";
+        cell_rise (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A & !IQ";
+        cell_rise (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B & IQ";
+        cell_fall (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A & IQ";
+        cell_fall (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+    }
+  }
+
+  cell (hdr_rsnor_1) {
+    area : 62.0928;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    statetable ("S R", "IQ") {
+      table : "H L : - : H, \
+               L H : - : L, \
+               L L : - : N";
+    }
+    pin (IQ) { direction : internal; internal_node : IQ; }
+    pin (S) { direction : input; capacitance : 0.0018; }
+    pin (R) { direction : input; capacitance : 0.0018; }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "S";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!R & !IQ";
+        cell_rise (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+      timing () {
+        related_pin : "R";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!S & IQ";
+        cell_fall (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      function : "!IQ";
+      timing () {
+        related_pin : "S";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!R & !IQ";
+        cell_fall (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+      timing () {
+        related_pin : "R";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!S & IQ";
+        cell_rise (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+    }
+  }
+
+  cell (hdr_rep_1) {
+    area : 56.448;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    statetable ("A_T A_F", "IQ") {
+      table : "H L : - : H, \
+               L H : - : L, \
+               L L : - : N";
+    }
+    pin (IQ) { direction : internal; internal_node : IQ; }
+    pin (A_T) { direction : input; capacitance : 0.0018; }
+    pin (A_F) { direction : input; capacitance : 0.0018; }
+    pin (Q_T) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A_F & !IQ";
+        cell_rise (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+      timing () {
+        related_pin : "A_F";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!A_T & IQ";
+        cell_fall (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+    }
+    pin (Q_F) {
+      direction : output;
+      function : "!IQ";
+      timing () {
+        related_pin : "A_T";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!A_F & !IQ";
+        cell_fall (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A_T & IQ";
+        cell_rise (delay_3x5) {
+          values ("0.200, 0.260, 0.320, 0.380, 0.440", \
+                 "0.240, 0.300, 0.360, 0.420, 0.480", \
+                 "0.280, 0.340, 0.400, 0.460, 0.520");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.150, 0.200, 0.250, 0.300, 0.350", \
+                 "0.170, 0.220, 0.270, 0.320, 0.370", \
+                 "0.190, 0.240, 0.290, 0.340, 0.390");
+        }
+      }
+    }
+  }
 }
