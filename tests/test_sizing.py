@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# tests/test_sizing.py  --  tests of the hdr_cdr_1 sizing study
+# tests/test_sizing.py  --  tests of the sizing studies
 # ---------------------------------------------------------------------------
 import re
 import subprocess
@@ -10,6 +10,7 @@ import pytest
 
 from hedgedrail.characterise import spice
 from hedgedrail.characterise.errors import CharacteriseError, MeasurementError
+from hedgedrail.sizing import margin as write_margin
 from hedgedrail.sizing import study
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -187,3 +188,89 @@ def test_cell_that_never_writes_fails_the_rule(tmp_path):
     assert found.trip == dict.fromkeys(study.INPUTS, 1.0)
     assert found.flip == dict.fromkeys(study.INPUTS, 0.0)
     assert not study.keeper_passes(found.trip, found.flip)
+
+
+# ---------------------------------------------------------------- ratioed cells
+RISE = write_margin.CELLS["hdr_csr_1"].write("rise_a")
+FALL = write_margin.CELLS["hdr_csr_1"].write("fall_a")
+
+
+def margin_command(*words):
+    return subprocess.run([sys.executable, "-m", "hedgedrail.sizing.margin", *words], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.mark.parametrize("write, trip, passes", [
+    (RISE, 0.699, True), (RISE, 0.700, True), (RISE, 0.701, False), (RISE, 1.0, False),
+    (FALL, 0.301, True), (FALL, 0.300, True), (FALL, 0.299, False), (FALL, 0.0, False),
+])
+def test_write_rule_at_its_limit(write, trip, passes):
+    assert write_margin.write_passes(write, trip, 1) is passes
+
+
+@pytest.mark.parametrize("write", [RISE, FALL])
+def test_write_rule_fails_on_a_missed_flip(write):
+    assert not write_margin.write_passes(write, 0.5, 0)
+
+
+def test_worst_falling_trip_is_the_least():
+    trips = {"x": 0.41, "y": 0.33, "z": 0.52}
+    assert write_margin.worst_trip(FALL, trips) == ("y", 0.33)
+    assert write_margin.worst_trip(RISE, trips) == ("z", 0.52)
+
+
+def test_every_deck_figure_has_a_write():
+    for name, ratioed in write_margin.CELLS.items():
+        text = (BENCHES / ratioed.bench).read_text()
+        assert f" {name}" in text
+        for write in ratioed.writes:
+            assert write.ramped in ratioed.ports and write.output in ratioed.ports
+            assert all(port in ratioed.ports for port, _ in write.levels)
+
+
+def test_dc_check_skips_writes_that_never_happened():
+    typical = write_margin.PointFigures("hdr_csr_1", "schematic", TYPICAL,
+                                        {"rise_a": 1.0, "rise_b": 0.45, "fall_a": 0.0, "fall_b": 0.55},
+                                        dict.fromkeys(("rise_a", "rise_b", "fall_a", "fall_b"), 1),
+                                        {"rise_a": 0.50, "rise_b": 0.447, "fall_a": 0.50, "fall_b": 0.556})
+    assert write_margin.check_dc([typical])[3:] == ("fall_b", pytest.approx(0.006))
+    typical.dc_trip["fall_b"] = 0.53
+    with pytest.raises(MeasurementError, match="fall_b"):
+        write_margin.check_dc([typical])
+
+
+def test_keeper_option_sets_both_keeper_lengths(tmp_path):
+    path = write_margin.device_netlist(ROOT / "cells" / "hdr_csr_1.spice", "hdr_csr_1", tmp_path, "option",
+                                       write_margin.option_lengths(1.2))
+    text = path.read_text()
+    assert re.findall(r"^XN_KEEP .* l=(\S+)", text, flags=re.M) == ["1.2u"]
+    assert re.findall(r"^XP_KEEP .* l=(\S+)", text, flags=re.M) == ["0.45u"]
+    assert not re.search(r"^M", text, flags=re.M)
+
+
+def test_keeper_option_without_the_device_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="0 lines of MN_KEEP"):
+        write_margin.device_netlist(CELL, "hdr_cdr_1", tmp_path, "option", {"MN_KEEP": 1.2})
+
+
+def test_netlist_of_another_cell_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no .subckt hdr_csr_1"):
+        write_margin.device_netlist(CELL, "hdr_csr_1", tmp_path)
+
+
+@pytest.mark.parametrize("write, sweep, start", [
+    (RISE, ".dc vramp 0 3.3 0.001", "v(xcell.x)=3.3"),
+    (FALL, ".dc vramp 3.3 0 -0.001", "v(xcell.x)=0"),
+])
+def test_dc_deck_sweeps_from_the_state_written_over(write, sweep, start):
+    deck = write_margin.dc_deck(write_margin.CELLS["hdr_csr_1"], write, TYPICAL, CELL)
+    assert sweep in deck and start in deck
+    assert "xcell ramp b q vdd vss hdr_csr_1" in deck
+
+
+def test_missing_cells_stop_the_margin_command(tmp_path):
+    done = margin_command("--cells", str(tmp_path), "--out", str(tmp_path / "reports"),
+                          "--work", str(tmp_path / "work"))
+    assert done.returncode == 1
+    assert "no netlist" in done.stderr
+    assert not (tmp_path / "reports").exists()

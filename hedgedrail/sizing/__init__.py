@@ -1,3 +1,3 @@
 # ---------------------------------------------------------------------------
-# hedgedrail/sizing/__init__.py  --  sizing study of the hdr_cdr_1 schematic
+# hedgedrail/sizing/__init__.py  --  sizing studies of the ratioed cells
 # ---------------------------------------------------------------------------

@@ -176,7 +176,7 @@ class MarginFigures:
         return worst({name: abs(self.trip[name] - self.dc_trip[name]) for name in INPUTS})
 
 
-def _clean(folder):
+def clean(folder):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -187,7 +187,7 @@ def _clean(folder):
 def margin_figures(job):
     """Transient trip points and flip figures of the four stack inputs at one point, and their DC trip points."""
     where = f"keeper {job.width_um:g} um at {job.corner.name}"
-    folder = _clean(job.folder)
+    folder = clean(job.folder)
 
     log = spice.run(folder / "tran", "margin", spice.bench_deck(job.bench, job.corner, job.netlist))
     tran = spice.printed(log, [f"{kind}_{name}" for kind in ("trip", "flip") for name in INPUTS], f"{where}, transient")
@@ -247,7 +247,7 @@ def rail_figures(job):
     """Delays or overlap times of one rail bench at one corner, in ps."""
     _, loads, wanted = job.setup
     where = f"{job.bench.name} on {job.label} at {job.corner.name}"
-    log = spice.run(_clean(job.folder), "rails", spice.bench_deck(job.bench, job.corner, job.netlist, loads))
+    log = spice.run(clean(job.folder), "rails", spice.bench_deck(job.bench, job.corner, job.netlist, loads))
     found = spice.printed(log, [name for _, name, _, _ in wanted], where)
 
     rows = []
