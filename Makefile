@@ -6,9 +6,11 @@ PYTHON_BIN ?= python3
 VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 CONFIG     := signoff/hdr_hv.toml
+MARGIN     := signoff/hdr_hv_margin.toml
 
-CELLS      := hdr_inv_1 hdr_cdr_1 hdr_tap_1 hdr_fill_1 hdr_fill_2 hdr_fill_4
-LOGIC      := hdr_inv_1 hdr_cdr_1
+CELLS      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1 \
+              hdr_tap_1 hdr_fill_1 hdr_fill_2 hdr_fill_4
+LOGIC      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1
 TYPICAL    := typ_3p30V_25C
 
 # kit location, given by the machine
@@ -23,7 +25,7 @@ export PDK := ihp-sg13g2
 # step timer, printed as "time STEP: N s"
 TIMED = TIMEFORMAT="time $@: %R s"; time
 
-.PHONY: all setup cells lef extract lib verilog views sizing signoff pytest test pending clean
+.PHONY: all setup cells lef extract lib verilog views row sizing signoff pytest test pending clean
 
 all: signoff
 
@@ -57,13 +59,21 @@ verilog: lib
 
 views: lef lib verilog
 
+# ---------------------------------------------------------------- routing trial
+row: lef
+	mkdir -p build/row
+	$(TIMED) { $(PYTHON) -m hedgedrail.block.row --library $(CONFIG) --lef build/lef --out build/row/row.v --cells $(CELLS) && \
+	  set -o pipefail && ROW_LEF=build/lef openroad -exit -no_init flow/row.tcl | tee build/row/openroad.log && \
+	  $(PYTHON) -m hedgedrail.block.gds --gds build/gds --lef build/lef --out build/row/row.gds; }
+
 # ---------------------------------------------------------------- studies
 sizing: setup
-	$(TIMED) $(PYTHON) -m hedgedrail.sizing --out reports
+	$(TIMED) { $(PYTHON) -m hedgedrail.sizing --out reports && $(PYTHON) -m hedgedrail.sizing.margin --out reports; }
 
 # ---------------------------------------------------------------- sign-off and tests
-signoff: views
+signoff: views row
 	$(TIMED) signoff run $(CONFIG)
+	TIMEFORMAT="time signoff margin: %R s"; time signoff run $(MARGIN)
 
 pytest: views
 	$(TIMED) $(PYTHON) -m pytest -q tests
@@ -72,8 +82,9 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: views pytest pending
+test: views row pytest pending
 	TIMEFORMAT="time signoff: %R s"; time signoff run $(CONFIG)
+	TIMEFORMAT="time signoff margin: %R s"; time signoff run $(MARGIN)
 
 clean:
 	rm -rf build
