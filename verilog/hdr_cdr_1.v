@@ -29,14 +29,14 @@ module hdr_cdr_1 (A_T, A_F, B_T, B_F, Q_T, Q_F);
   specify
     // (rise, fall) in ns, or the one edge an arc has, from hdr_hv_typ_3p30V_25C.lib:
     // the delay table entry at the middle input slew and output load
-    (A_T => Q_T) = 0.460;  // cell_rise [3][3] at slew 0.2 ns, load 10 fF
+    (A_T => Q_T) = 0.459;  // cell_rise [3][3] at slew 0.2 ns, load 10 fF
     (A_F => Q_T) = 0.275;  // cell_fall [3][3] at slew 0.2 ns, load 10 fF
-    (B_T => Q_T) = 0.444;  // cell_rise [3][3] at slew 0.2 ns, load 10 fF
+    (B_T => Q_T) = 0.443;  // cell_rise [3][3] at slew 0.2 ns, load 10 fF
     (B_F => Q_T) = 0.259;  // cell_fall [3][3] at slew 0.2 ns, load 10 fF
-    (A_T => Q_F) = 0.279;  // cell_fall [3][3] at slew 0.2 ns, load 10 fF
-    (A_F => Q_F) = 0.463;  // cell_rise [3][3] at slew 0.2 ns, load 10 fF
-    (B_T => Q_F) = 0.261;  // cell_fall [3][3] at slew 0.2 ns, load 10 fF
-    (B_F => Q_F) = 0.447;  // cell_rise [3][3] at slew 0.2 ns, load 10 fF
+    (A_T => Q_F) = 0.276;  // cell_fall [3][3] at slew 0.2 ns, load 10 fF
+    (A_F => Q_F) = 0.460;  // cell_rise [3][3] at slew 0.2 ns, load 10 fF
+    (B_T => Q_F) = 0.259;  // cell_fall [3][3] at slew 0.2 ns, load 10 fF
+    (B_F => Q_F) = 0.445;  // cell_rise [3][3] at slew 0.2 ns, load 10 fF
   endspecify
 endmodule
 `endcelldefine

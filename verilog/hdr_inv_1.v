@@ -11,7 +11,7 @@ module hdr_inv_1 (A, Y);
   specify
     // (rise, fall) in ns, or the one edge an arc has, from hdr_hv_typ_3p30V_25C.lib:
     // the delay table entry at the middle input slew and output load
-    (A => Y) = (0.156, 0.061);  // cell_rise, cell_fall [3][3] at slew 0.2 ns, load 10 fF
+    (A => Y) = (0.163, 0.065);  // cell_rise, cell_fall [3][3] at slew 0.2 ns, load 10 fF
   endspecify
 endmodule
 `endcelldefine
