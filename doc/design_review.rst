@@ -52,22 +52,27 @@ not exist yet is a row of signoff/pending.
      - high
      - Margin bench at tt, ss, ff, sf and fs, each at 3.0 and 3.6 V and -40
        and 125 C, plus 30 mismatch samples.
-     - The sizing study (``make sizing``, reports/cdr_keeper.csv) simulates
-       the hdr_cdr_1 schematic at those 20 points for three keeper widths
-       (doc/cells.rst). The margin configuration on the extracted cells and
-       the mismatch samples are not built yet (pending).
+     - The margin configuration signoff/hdr_hv_margin.toml holds the
+       extracted hdr_cdr_1, hdr_rep_1 and hdr_csr_1 at the 20 points, with
+       30 mismatch samples at margin_tt at one point per cell, in every CI
+       run (doc/cells.rst, Section 6). It showed that hdr_csr_1 with the
+       minimum keeper never writes its falling edge, so its keeper gates are
+       3.33 um long.
    * - R4
      - The margin criterion compared a figure with itself and had no bound at
        corners without Liberty.
      - medium
      - Write trip point at most 0.70 x VDD and a flip-within-10-ns figure.
-     - Not built yet (margin bench, pending).
+     - The rows of the margin configuration. Its fault keeper_strong widens
+       the keeper PMOS of hdr_cdr_1 to 1.33 um, and the row cdr_trip_a_t
+       must then fail.
    * - R5
      - Skewed corners in the library configuration would need Liberty at four
        or five corners.
      - medium
      - Margin corners in a configuration of their own, of kind analog.
-     - Not built yet (margin bench, pending).
+     - signoff/hdr_hv_margin.toml, which CI runs whole after the library
+       configuration.
    * - R6
      - Four NOR RS latches power up in either state, so 15 of 16 start states
        of the slice are wrong.
@@ -86,8 +91,10 @@ not exist yet is a row of signoff/pending.
      - medium
      - Pins on the grid or tracks that meet them; template final only after
        a routed row of every cell.
-     - Not run yet (routing trial, pending); doc/template.rst gives the
-       present pin positions.
+     - Every pin strip is on a track, and the routing trial
+       (``make row``, flow/row.tcl) routes a row of every row cell with no
+       router or kit DRC fault (doc/template.rst, Section 2). The template
+       is final.
    * - R9
      - 17 row cells in two flips give 1,156 junctions, over sign-off's 500.
      - medium
@@ -129,11 +136,11 @@ exists.
        hdr_rsnor_1 and hdr_rep_1.
      - high
      - hdr_cdr_1 drives each rail through a two-inverter buffer. The delays
-       of the buffered schematic are then 441.4 and 441.7 ps (sizing study). hdr_rep_1 gets the same buffers, and
-       hdr_rsnor_1 buffered outputs or delays measured with the other output
-       loaded (both pending).
-     - Sign-off spec row qt_load_coupling (bench rail_isolation, at most 2 %
-       change), which exists. hdr_rsnor_1 and hdr_rep_1 are not built yet.
+       of the buffered schematic are then 441.4 and 441.7 ps (sizing study).
+       hdr_rep_1 and hdr_rsnor_1 buffer every output in the same way (D1).
+     - Sign-off spec rows qt_load_coupling, rep_qt_load_coupling and
+       rsnor_q_load_coupling (at most 2 % change), with tests on coupled
+       schematics either side of the limit.
    * - C2
      - The margin bench only raised inputs, so the falling write of hdr_csr_1
        (series PMOS against the keeper NMOS, worst at mos_fs) was never
@@ -142,7 +149,9 @@ exists.
      - medium
      - For hdr_csr_1, lower each input with the other low, require a trip
        point of at least 0.30 x VDD, and apply the 10 ns flip check.
-     - Not built yet (margin bench, pending row with this rule).
+     - Rows csr_trip_fall_a, csr_trip_fall_b and their flip rows in the
+       margin configuration. The worst falling trip point is at margin_ss,
+       3.0 V, -40 C, not at mos_fs.
    * - C3
      - The series node of two NMOS has only n+ diffusion, so a strike can only
        pull it down; injecting positive charge there reports a critical charge
@@ -183,9 +192,9 @@ not in this repository.
        weaker output PMOS would keep the order but slows the rising edge into
        80 fF by about 2.6 times, so it was not taken. hdr_rsnor_1 is decided
        when it is built.
-     - Sign-off spec row rail_overlap (no overlap at 1 and 21 fF), which
-       exists. The block flow check of the load rule does not exist yet
-       (pending).
+     - Sign-off spec rows rail_overlap, rep_rail_overlap and
+       rsnor_output_overlap (no overlap at 1 and 21 fF). The block flow
+       check of the load rule does not exist yet (pending).
    * - B2
      - The stored state now sits on internal nets, so an initial condition
        on the output pins no longer sets it, and an arc measured that way
@@ -202,9 +211,9 @@ not in this repository.
      - medium
      - The margin bench ramps each of the four inputs and reports the worst
        per stack.
-     - The sizing study ramps all four inputs on the schematic and finds A_T
-       and A_F the worse ones (reports/cdr_keeper.csv). The margin bench on
-       the extracted cells is not built yet (pending row with this rule).
+     - The margin configuration has a row for each of the four inputs of
+       hdr_cdr_1 on the extracted cell. A_T and A_F are the worse ones
+       (0.579 against 0.512 at margin_sf, 3.0 V, 125 C).
    * - B4
      - Strike searches per corner rise from 32 to 56 with the larger cells,
        about 26 min on 2 cores at a 1 ps step, which breaks the CI budget.
@@ -219,3 +228,69 @@ not in this repository.
      - low
      - The comparison gives the whole cell and its 8-device storage core.
      - Not built yet (comparison, pending row with this rule).
+
+4. Review of the repeater and latch buffers
+===========================================
+
+Building hdr_rep_1 and hdr_rsnor_1 as the plan gave them (one inverter per
+output) showed the failing case D1 on their schematics. The change to two
+inverters per output was then given, with the statement of work and the plan
+alone, to one fresh reviewer, who simulated schematics of both versions with
+assumed sizes. The reviewer reproduced the figures of D1 within 15 % and
+found no both-high time with the change at 1 and 21 fF in 270 runs over the
+five sections at 3.0, 3.3 and 3.6 V, -40, 25 and 125 C and three input slews.
+The other findings are D2 to D4. Their figures come from the reviewer's
+runs, which are not in this repository, except where the last column names a
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and whether it exists
+   * - D1
+     - With one inverter per output, the rising output follows the storage
+       node that falls first, so both outputs of a pair are above VDD / 2
+       together: 240 ps for hdr_rep_1 and 270 ps for hdr_rsnor_1 at 1 and
+       21 fF on the schematic at the typical corner. Both-high is the
+       illegal word of a dual-rail pair.
+     - high
+     - Two inverters per output from the node of the same sense (hdr_rep_1
+       14 devices, hdr_rsnor_1 16 devices). The overlap then starts at 63
+       and 77 fF against 1 fF.
+     - Sign-off rows rep_rail_overlap and rsnor_output_overlap; the cases
+       tests/cases/rep_one_inverter.spice and rsnor_one_inverter.spice and
+       the load thresholds in tests/test_benches.py, which exist.
+   * - D2
+     - At the block edge Ri and Ai are made dual-rail by hdr_inv_1, so both
+       rails are high for 23 to 189 ps on every rising edge, and the stdRS
+       covers read both rails.
+     - medium
+     - Convert with hdr_rsnor_1 (S the input, R its inverse), which the
+       reviewer found free of both-high time in 80 runs, or have the cover
+       checker treat both rails high as reachable and show that no latch is
+       set or reset by it.
+     - Not built yet (block of the demonstrator, pending row with this
+       rule).
+   * - D3
+     - An illegal input (S and R, or A_T and A_F, high together) gives 0 V
+       on both outputs of the changed cells instead of VDD, and the plan did
+       not say so.
+     - low
+     - The response is written in doc/cells.rst. Liberty leaves the illegal
+       input out, and the Verilog model drives the state to X.
+     - A run of both schematics at the typical corner gave 0.34 nV on both
+       outputs. The sign-off's logic check runs with each cell's legal set.
+   * - D4
+     - A strike just below a node's critical charge in the spacer still puts
+       both outputs of hdr_rep_1 above VDD / 2 (193 ps when F is charged
+       with 67.9 fC), which the verdicts upset, glitch and clean cannot show.
+     - low
+     - The upset study also reports, per node of the dual-rail cells, the
+       least charge that puts both outputs above VDD / 2.
+     - Not built yet (upset study, pending row with this rule).
+

@@ -44,14 +44,59 @@ Taps                       every logic cell ties substrate under VSS    LU.a and
 Device widths              column maximum 1.33, canvas minimum 0.50     one minimum per device type
 =========================  ===========================================  ==========================================
 
-2. Pin grid
-===========
+2. Pin grid and routing trial
+=============================
 
-The generators place pin strips where the flexcell compaction puts them, which
-is not yet the 0.48 um Metal2 track grid (x = 0.24 + k x 0.48). In hdr_inv_1 the
-pin A lies at x = 0.255 and Y at x = 1.085. The routing trial that settles this
-(pins moved onto the grid, or tracks defined to meet them) has not been run,
-so the template is not final yet; it is listed in signoff/pending.
+Every signal pin is a Metal1 strip 0.21 um wide whose centre lies on the
+Metal2 track grid of the cell, x = 0.24 + k x 0.48 um. A Via1 in such a strip
+can only sit at the strip centre, so the via lands on a track. The generators
+hold each strip on its track with a stand-in left neighbour
+(ColumnsCell.on_track in hedgedrail/columns.py), because flexcell has no
+absolute placement. A pin whose own diffusion or pad cannot reach a track,
+such as an output at the first or last column of a cell (x = 0.255 at the
+least), gets its own strip on the nearest reachable track, joined to the
+diffusion strap by a short Metal1 row. Those output strips are 1.43 um high
+instead of 3.0 um. The pin tracks of every cell are listed below.
+
+===========  ==============================================
+Cell         Pin and track k
+===========  ==============================================
+hdr_inv_1    A 1, Y 3
+hdr_cdr_1    Q_F 1, B_T 5, A_T 6, A_F 14, B_F 16, Q_T 20
+hdr_csr_1    B 1, A 3, Q 12
+hdr_rsnor_1  QN 1, S 6, R 14, Q 19
+hdr_rep_1    Q_F 1, A_T 5, A_F 12, Q_T 17
+===========  ==============================================
+
+The routing trial places one row of every row cell and routes each signal pin
+to a port of its own with OpenROAD (``make row``, flow/row.tcl). The netlist is
+written by hedgedrail/block/row.py, which refuses to write it when a cell of the
+sign-off configuration is missing or has no LEF. hdr_tap_1 stands at both row
+ends, the logic cells lie side by side with every second one mirrored in x, and
+one instance of each fill cell sits next to the right tap. The row is 48.96 um
+long. Tracks are made on Metal1 to Metal5 at x = 0.24 + k x 0.48 and
+y = 0.21 + k x 0.42 um, which are the same in a cell mirrored in x and in a row
+flipped in y. The supplies are the cells' own Metal1 rails, pinned as VDD and
+VSS. Signals are routed on Metal2 and Metal3. The GDS of the row is written by
+KLayout from the DEF with the cells' own GDS (hedgedrail/block/gds.py).
+
+The result of the trial in the CI run that the README's time table names is
+given below.
+
+=================================  ===============================================
+Item                               Result
+=================================  ===============================================
+Pins on a Metal2 track             19 of 19, each reached by a Via1 on its track
+Router's DRC count                 0 (detailed_route)
+Kit DRC of the routed row          no violation (sign-off check routed)
+LVS of the routed row              devices and nets match (sign-off check routed)
+=================================  ===============================================
+
+The trial routes one row with every net from an edge pin to one cell pin, so it
+shows pin access and the rails but not congestion, and no pair of flipped rows
+sharing a rail is routed. Until the two-slice block of the demonstrator is
+routed, the sign-off's routed check judges this row. With the pins on the grid
+and the trial clean in the kit's DRC, the template of section 1 is final.
 
 3. Sign-off status
 ==================

@@ -20,6 +20,9 @@ sizes.
 |-------------|-------------------------------------------------------|
 | hdr_inv_1   | Y = !A                                                |
 | hdr_cdr_1   | dual-rail C-element, gRS latch with buffered rails    |
+| hdr_csr_1   | single-rail C-element with weak keeper (reference)    |
+| hdr_rsnor_1 | RS latch of two NOR2, buffered outputs Q and QN       |
+| hdr_rep_1   | dual-rail repeater, gRS latch with buffered rails     |
 | hdr_tap_1   | substrate and well ties                               |
 | hdr_fill_1  | fill of one site                                      |
 | hdr_fill_2  | fill of two sites                                     |
@@ -37,7 +40,7 @@ that holds the ihp-sg13g2 kit, and stop with a message naming it otherwise.
 
 | Command     | Work                                                                  |
 |-------------|-----------------------------------------------------------------------|
-| `make`      | builds every layout and view, then runs the sign-off                  |
+| `make`      | builds every layout and view and the routing trial row, then runs the sign-off |
 | `make test` | builds, runs the project's tests (pytest), prints the pending list and runs the sign-off |
 
 CI runs `.ci/run`, which installs the missing Debian packages (python3-venv
@@ -54,6 +57,7 @@ none stands in for another.
 | Tool                                   | Use                                      |
 |----------------------------------------|------------------------------------------|
 | signoff                                | the project's sign-off                   |
+| OpenROAD                               | routing trial of a row of every cell     |
 | PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2 | layout generation                    |
 | KLayout (Python module klayout)        | GDS post-processing, LEF writer          |
 | ngspice with the kit's PSP models      | characterisation                         |
@@ -61,8 +65,10 @@ none stands in for another.
 | Icarus Verilog                         | Verilog model tests                      |
 | IHP SG13G2 kit in $PDK_ROOT            | devices, rules, models                   |
 
-The sign-off command `signoff` judges what the project builds. Only a last line
-of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
+The sign-off command `signoff` judges what the project builds, in two
+configurations that both run whole: signoff/hdr_hv.toml for the library and
+signoff/hdr_hv_margin.toml for the write margin of the ratioed cells at the
+skewed process corners. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item is listed in signoff/pending with its reason, and nothing is
 signed off while that list holds a row.
 
@@ -95,7 +101,8 @@ The folders of the repository and their content are listed below.
 
 | Folder               | Content                                             |
 |----------------------|-----------------------------------------------------|
-| hedgedrail/          | Python package: template, generators, views, characteriser, sizing study |
+| hedgedrail/          | Python package: template, generators, views, characteriser, sizing study, routing trial netlist and GDS |
+| flow/                | OpenROAD script of the routing trial                |
 | cells/               | schematics                                          |
 | benches/             | ngspice decks of the project's own benches          |
 | lef/, lib/, verilog/ | committed views, each rebuilt and compared in sign-off |
