@@ -11,7 +11,7 @@ proc setting {name default} {
 proc timed {step body} {
   set start [clock milliseconds]
   uplevel 1 $body
-  puts [format "time %s: %.1f s" $step [expr {([clock milliseconds] - $start) / 1000.0}]]
+  puts [format "row step %s: %.1f s" $step [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
 if {![info exists ::env(PDK_ROOT)]} {

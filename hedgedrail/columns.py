@@ -18,6 +18,24 @@ class _Track:
         return self.x
 
 
+class Drains:
+    """NMOS and PMOS diffusion of one net and the Metal1 strap through them."""
+
+    def __init__(self, nsd, psd, knots, strap):
+        self.nsd = nsd
+        self.psd = psd
+        self.knots = knots
+        self.strap = strap
+
+    @property
+    def knot(self):
+        return self.knots[0]
+
+    @property
+    def diffusions(self):
+        return self.nsd, self.psd
+
+
 class ColumnsCell(ActiveColumnsCell):
     """ActiveColumnsCell with the drain, strap and gate helpers of the library."""
 
@@ -68,6 +86,32 @@ class ColumnsCell(ActiveColumnsCell):
         make = self.m1pin if pin else self.m1column
         return make(name=name, elements=elements)
 
+    def _drains(self, name, net, nmos_neighbours, pmos_neighbours, knots=("knot",)):
+        """Both diffusions of a net, strapped through Metal1 knots named {name}_{knot}."""
+        nsd, nsd_tie = self._drain(
+            name=f"{name}_nsd", net=net, nmos=True, neighbours=nmos_neighbours)
+        psd, psd_tie = self._drain(
+            name=f"{name}_psd", net=net, nmos=False, neighbours=pmos_neighbours)
+        knot_elements = tuple(self.m1knot(name=f"{name}_{knot}", net=net) for knot in knots)
+        strap = self._strap(name=f"{name}_strap", elements=(nsd_tie, *knot_elements, psd_tie))
+        return Drains(nsd, psd, knot_elements, strap)
+
+    def _pin_strip(self, name, net, **placement):
+        """Metal1 pin strip of its own, reached along a row; (pin, knot)."""
+        knot = self.m1knot(name=f"{name}_pin_knot", net=net)
+        pin = self.m1pin(name=f"{name}_pin", elements=knot, **placement)
+        return pin, knot
+
+    def _last_diffusion(self, name, drains, left=()):
+        # Flexcell takes the cell width from the last diffusion's own contact,
+        # which a pinned contact does not give.
+        if not (drains.nsd.with_contact and drains.psd.with_contact):
+            raise ValueError(
+                f"{name}: the last column needs contacts of its own;"
+                " keep its devices at 'max'"
+            )
+        return self._activecolumn(name, *drains.diffusions, left=left)
+
     def _activecolumn(self, name, *elements, connect=False, left=()):
         return self.activecolumn(name=name, connect=connect, elements=elements, left=left)
 
@@ -77,6 +121,15 @@ class ColumnsCell(ActiveColumnsCell):
         knot = self.polyknot(name=f"{name}_knot", net=net)
         pmos = self.pmos(name=f"{name}_pmos", net=net, w_size=pmos_size)
         return self._activecolumn(f"{name}_column", nmos, knot, pmos, connect=True, left=left), knot
+
+    def _constraints(self, activecolumns, polyrows, m1rows, m1columns):
+        """Flexcell constraints, each Metal1 column in a multi-column of its own."""
+        return self.constraints(
+            activecolumns=activecolumns,
+            polyrows=polyrows,
+            m1rows=m1rows,
+            m1columns=tuple(column.multim1column for column in m1columns),
+        )
 
     def on_track(self, track):
         """Left neighbour that keeps a Metal1 pin at or right of x = (track + 0.5) * 0.48 um.

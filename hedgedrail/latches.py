@@ -24,6 +24,8 @@ class NorLatch(ColumnsCell):
         circuit = self.circuit
         size = self.SIZES
         track = {pin: self.on_track(k) for pin, k in self.PIN_TRACKS.items()}
+        driver = (size["driver"],)
+        inverter = (size["inverter"],)
 
         # nets
         s = circuit.new_net(name="S", external=True)
@@ -38,35 +40,22 @@ class NorLatch(ColumnsCell):
         p_reset = circuit.new_net(name="P_RESET", external=False)
 
         # QN driver
-        qn_nsd, qn_nsd_tie = self._drain(
-            name="qn_nsd", net=qn, nmos=True, neighbours=(size["driver"],))
-        qn_psd, qn_psd_tie = self._drain(
-            name="qn_psd", net=qn, nmos=False, neighbours=(size["driver"],))
-        qn_knot = self.m1knot(name="qn_knot", net=qn)
-        qn_strap = self._strap(name="qn_strap", elements=(qn_nsd_tie, qn_knot, qn_psd_tie))
-
+        qn_drains = self._drains("qn", qn, driver, driver)
         qn_driver_column, qn_driver_knot = self._gate_column(
             "qn_driver", qnb, size["driver"], size["driver"])
 
         # QNB inverter
         # QNB returns to the driver gate on the low row, over the supply and
         # the active break. QNI reaches the inverter gate on the high row.
-        qnb_nsd, qnb_nsd_tie = self._drain(
-            name="qnb_nsd", net=qnb, nmos=True, neighbours=(size["inverter"],))
-        qnb_psd, qnb_psd_tie = self._drain(
-            name="qnb_psd", net=qnb, nmos=False, neighbours=(size["inverter"],))
-        qnb_knot = self.m1knot(name="qnb_knot", net=qnb)
-        qnb_strap = self._strap(name="qnb_strap", elements=(qnb_nsd_tie, qnb_knot, qnb_psd_tie))
-        qnb_column = self._activecolumn("qnb_diffusion", qnb_nsd, qnb_psd)
-        qnb_pad = self.polypad(name="qnb_pad", net=qnb, left=qn_strap)
-        qnb_row = self.m1row(name="qnb_row", elements=(qnb_pad, qnb_knot))
+        qnb_drains = self._drains("qnb", qnb, inverter, inverter)
+        qnb_column = self._activecolumn("qnb_diffusion", *qnb_drains.diffusions)
+        qnb_pad = self.polypad(name="qnb_pad", net=qnb, left=qn_drains.strap)
+        qnb_row = self.m1row(name="qnb_row", elements=(qnb_pad, qnb_drains.knot))
 
         # The first diffusion keeps half the active space to the cell edge,
         # which holds its strap 0.015 um right of track 0. QN gets its own
         # strip on track 1, above the QNB row.
-        qn_pin_knot = self.m1knot(name="qn_pin_knot", net=qn)
-        qn_pin = self.m1pin(
-            name="qn_pin", elements=qn_pin_knot, left=track["QN"], bottom=qnb_pad)
+        qn_pin, qn_pin_knot = self._pin_strip("qn", qn, left=track["QN"], bottom=qnb_pad)
 
         qnb_inverter_column, qnb_inverter_knot = self._gate_column(
             "qnb_inverter", qni, size["inverter"], size["inverter"])
@@ -115,39 +104,20 @@ class NorLatch(ColumnsCell):
         qb_inverter_column, qb_inverter_knot = self._gate_column(
             "qb_inverter", qi, size["inverter"], size["inverter"], left=qb_inverter_pad)
 
-        qb_nsd, qb_nsd_tie = self._drain(
-            name="qb_nsd", net=qb, nmos=True, neighbours=(size["inverter"],))
-        qb_psd, qb_psd_tie = self._drain(
-            name="qb_psd", net=qb, nmos=False, neighbours=(size["inverter"],))
-        qb_knot = self.m1knot(name="qb_knot", net=qb)
-        qb_strap = self._strap(name="qb_strap", elements=(qb_nsd_tie, qb_knot, qb_psd_tie))
-        qb_pad = self.polypad(name="qb_pad", net=qb, left=qb_strap)
-        qb_row = self.m1row(name="qb_row", elements=(qb_knot, qb_pad))
+        qb_drains = self._drains("qb", qb, inverter, inverter)
+        qb_pad = self.polypad(name="qb_pad", net=qb, left=qb_drains.strap)
+        qb_row = self.m1row(name="qb_row", elements=(qb_drains.knot, qb_pad))
 
         # Q driver
         q_driver_column, q_driver_knot = self._gate_column(
             "q_driver", qb, size["driver"], size["driver"])
 
-        q_nsd, q_nsd_tie = self._drain(
-            name="q_nsd", net=q, nmos=True, neighbours=(size["driver"],))
-        q_psd, q_psd_tie = self._drain(
-            name="q_psd", net=q, nmos=False, neighbours=(size["driver"],))
-        q_knot = self.m1knot(name="q_knot", net=q)
-        q_strap = self._strap(name="q_strap", elements=(q_nsd_tie, q_knot, q_psd_tie))
+        q_drains = self._drains("q", q, driver, driver)
 
         # The Q strap lands 0.06 um left of track 20. Q gets its own strip on
         # track 19, below the QB row and over the driver gate, and the Q
         # diffusion is held right of it to keep the strap clear.
-        q_pin_knot = self.m1knot(name="q_pin_knot", net=q)
-        q_pin = self.m1pin(name="q_pin", elements=q_pin_knot, left=track["Q"], top=qb_pad)
-
-        # Flexcell takes the cell width from the last diffusion's own contact,
-        # which a pinned contact does not give.
-        if not (q_nsd.with_contact and q_psd.with_contact):
-            raise ValueError(
-                "q_diffusion: the last column needs contacts of its own;"
-                " keep the driver group at 'max'"
-            )
+        q_pin, q_pin_knot = self._pin_strip("q", q, left=track["Q"], top=qb_pad)
 
         # QNI crossing
         # QNI climbs from its NMOS drain to the high row and meets its PMOS
@@ -178,24 +148,20 @@ class NorLatch(ColumnsCell):
         # Both pins are strips of their own, joined to their pads on a row.
         # S stops below the QNI row and R starts above the QI row.
         s_pad = self.polypad(name="s_pad", net=s, left=qnb_inverter_column)
-        s_pin_knot = self.m1knot(name="s_pin_knot", net=s)
-        s_pin = self.m1pin(
-            name="s_pin", elements=s_pin_knot, top=qni_row,
-            left=(qnb_inverter_pad, track["S"]))
+        s_pin, s_pin_knot = self._pin_strip(
+            "s", s, top=qni_row, left=(qnb_inverter_pad, track["S"]))
         s_row = self.m1row(name="s_row", elements=(s_pin_knot, s_pad))
 
         r_pad = self.polypad(name="r_pad", net=r, left=(reset_feedback_pad, qi_strap))
-        r_pin_knot = self.m1knot(name="r_pin_knot", net=r)
-        r_pin = self.m1pin(
-            name="r_pin", elements=r_pin_knot, bottom=qi_row,
-            left=(r_pad, track["R"]))
+        r_pin, r_pin_knot = self._pin_strip(
+            "r", r, bottom=qi_row, left=(r_pad, track["R"]))
         r_row = self.m1row(name="r_row", elements=(r_pad, r_pin_knot))
 
         # The active is broken inside each buffer and once between the NOR
         # gates, whose PMOS stacks share no drain.
         column = self._activecolumn
         activecolumns = (
-            column("qn_diffusion", qn_nsd, qn_psd),
+            column("qn_diffusion", *qn_drains.diffusions),
             qn_driver_column,
             column("supply_left", self.vss_sd(name="vss_left"), self.vdd_sd(name="vdd_left")),
             column("gap_left"),
@@ -215,13 +181,12 @@ class NorLatch(ColumnsCell):
             column("supply_reset", self.vss_sd(name="vss_reset_outer"),
                    self.vdd_sd(name="vdd_reset")),
             qb_inverter_column,
-            column("qb_diffusion", qb_nsd, qb_psd),
+            column("qb_diffusion", *qb_drains.diffusions),
             column("gap_right"),
             column("supply_right", self.vss_sd(name="vss_right"),
                    self.vdd_sd(name="vdd_right")),
             q_driver_column,
-            self.activecolumn(name="q_diffusion", connect=False, left=q_pin,
-                              elements=(q_nsd, q_psd)),
+            self._last_diffusion("q_diffusion", q_drains, left=q_pin),
         )
 
         # poly rows
@@ -243,21 +208,17 @@ class NorLatch(ColumnsCell):
         ))
 
         # metal1 rows
-        qn_row = self.m1row(name="qn_row", elements=(qn_knot, qn_pin_knot))
-        q_row = self.m1row(name="q_row", elements=(q_pin_knot, q_knot))
+        qn_row = self.m1row(name="qn_row", elements=(qn_drains.knot, qn_pin_knot))
+        q_row = self.m1row(name="q_row", elements=(q_pin_knot, q_drains.knot))
         low_m1row = self.multim1row(name="low_m1row", rows=(qnb_row, s_row, qi_row, q_row))
         high_m1row = self.multim1row(name="high_m1row", rows=(qn_row, qni_row, r_row, qb_row))
         m1rows = (low_m1row, high_m1row, qi_top_row.multim1row)
 
         # metal1 columns, left to right
         m1columns = (
-            qn_strap, qn_pin, qnb_strap, s_pin, qni_low_strap, qni_high_strap,
-            qi_strap, r_pin, qb_strap, q_pin, q_strap,
+            qn_drains.strap, qn_pin, qnb_drains.strap, s_pin, qni_low_strap, qni_high_strap,
+            qi_strap, r_pin, qb_drains.strap, q_pin, q_drains.strap,
         )
 
-        return self.constraints(
-            activecolumns=activecolumns,
-            polyrows=(low_polyrow, high_polyrow),
-            m1rows=m1rows,
-            m1columns=tuple(strap.multim1column for strap in m1columns),
-        )
+        return self._constraints(
+            activecolumns, (low_polyrow, high_polyrow), m1rows, m1columns)

@@ -153,15 +153,7 @@ def sizing(arguments, command):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    arguments = _arguments(argv)
-    command = " ".join(["python -m hedgedrail.sizing", *argv])
-    try:
-        sizing(arguments, command)
-    except CharacteriseError as error:
-        print(f"sizing: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return study.command_main("sizing", "hedgedrail.sizing", _arguments, sizing, argv)
 
 
 if __name__ == "__main__":

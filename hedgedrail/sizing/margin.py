@@ -406,15 +406,7 @@ def margin(arguments, command):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    arguments = _arguments(argv)
-    command = " ".join(["python -m hedgedrail.sizing.margin", *argv])
-    try:
-        margin(arguments, command)
-    except CharacteriseError as error:
-        print(f"margin: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return study.command_main("margin", "hedgedrail.sizing.margin", _arguments, margin, argv)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import re
 import shutil
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -257,3 +258,17 @@ def rail_figures(job):
             raise MeasurementError(f"{where}: {name} is {time_ps:g} ps")
         rows.append(RailFigure(figure, job.label, job.corner, loads[true_load], loads[false_load], time_ps))
     return rows
+
+
+# ---------------------------------------------------------------- command line
+def command_main(program, module, parse, body, argv):
+    """Parse argv, run body(arguments, command line); 0, or 1 with the error on stderr."""
+    argv = sys.argv[1:] if argv is None else list(argv)
+    arguments = parse(argv)
+    command = " ".join([f"python -m {module}", *argv])
+    try:
+        body(arguments, command)
+    except CharacteriseError as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
