@@ -22,6 +22,14 @@ endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
+# flow folder, whose ihp-sg13g2 platform gives KLayout its layer map
+ifeq ($(strip $(FLOW_HOME)),)
+ifneq ($(filter row signoff test all,$(or $(MAKECMDGOALS),all)),)
+$(error FLOW_HOME is not set; point it at the folder that holds platforms/ihp-sg13g2)
+endif
+endif
+export FLOW_HOME
+
 # step timer, printed as "time STEP: N s"
 TIMED = TIMEFORMAT="time $@: %R s"; time
 

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # tests/test_row.py  --  netlist and GDS writers of the routing trial row
 # ---------------------------------------------------------------------------
+import os
 import re
 import subprocess
 import sys
@@ -137,3 +138,14 @@ def test_gds_refuses_missing_cell_layout(tmp_path):
     assert done.returncode != 0
     assert "hdr_inv_1 has no GDS" in done.stderr and "hdr_tap_1 has no GDS" in done.stderr
     assert not out.exists()
+
+
+def test_gds_names_unset_flow_home(tmp_path):
+    routed = tmp_path / "row.def"
+    routed.write_text(ROUTED)
+    environment = {name: value for name, value in os.environ.items() if name != "FLOW_HOME"}
+    command = [sys.executable, "-m", "hedgedrail.block.gds", "--def", str(routed), "--gds", str(tmp_path),
+               "--lef", str(abstracts(tmp_path / "lef")), "--out", str(tmp_path / "row.gds")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60, env=environment)
+    assert done.returncode != 0
+    assert "FLOW_HOME is not set" in done.stderr

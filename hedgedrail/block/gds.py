@@ -146,21 +146,29 @@ def stream(def_path, gds_folder, lef_folder, tech_lef, site_lef, platform, out):
 
 
 # ---------------------------------------------------------------- command line
+def under(variable, path):
+    """path below the folder an environment variable names, or an error naming the variable."""
+    folder = os.environ.get(variable, "")
+    if not folder:
+        raise StreamError(f"{variable} is not set; it must name the folder that holds {path.split('/')[0]}")
+    return os.path.join(folder, path)
+
+
 def main(argv=None):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     parser = argparse.ArgumentParser(description="Write the GDS of a routed block, cells from their own GDS")
     parser.add_argument("--def", dest="def_path", default="build/row/row.def")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef")
-    parser.add_argument("--tech-lef", default=os.path.join(pdk_root, TECH_LEF))
+    parser.add_argument("--tech-lef", help="technology LEF (default: the kit's, under PDK_ROOT)")
     parser.add_argument("--site", default="lef/hdr_hv_site.lef")
-    parser.add_argument("--platform", default=os.path.join(flow_home, PLATFORM),
-                        help=f"folder holding {LAYER_MAP} and {TECHNOLOGY}")
+    parser.add_argument("--platform", help=f"folder holding {LAYER_MAP} and {TECHNOLOGY} "
+                                           "(default: the flow's ihp-sg13g2 platform, under FLOW_HOME)")
     parser.add_argument("--out", default="build/row/row.gds")
     args = parser.parse_args(argv)
 
     try:
+        args.tech_lef = args.tech_lef or under("PDK_ROOT", TECH_LEF)
+        args.platform = args.platform or under("FLOW_HOME", PLATFORM)
         design, instances, pins = stream(args.def_path, args.gds, args.lef, args.tech_lef, args.site,
                                          args.platform, args.out)
     except StreamError as error:

@@ -36,7 +36,9 @@ signoff/pending, which CI prints.
 Two commands do all the set-up and work. Both create the Python environment
 (.venv, pinned in requirements.txt) on first use with the `python3` found on
 PATH, which must be Python 3.11 or newer. Both need PDK_ROOT set to the folder
-that holds the ihp-sg13g2 kit, and stop with a message naming it otherwise.
+that holds the ihp-sg13g2 kit and FLOW_HOME set to the OpenROAD flow folder
+whose ihp-sg13g2 platform gives KLayout its layer map, and stop with a message
+naming the one that is missing.
 
 | Command     | Work                                                                  |
 |-------------|-----------------------------------------------------------------------|
@@ -44,8 +46,9 @@ that holds the ihp-sg13g2 kit, and stop with a message naming it otherwise.
 | `make test` | builds, runs the project's tests (pytest), prints the pending list and runs the sign-off |
 
 CI runs `.ci/run`, which installs the missing Debian packages (python3-venv
-among them when `python3 -m venv` cannot make an environment), sets PDK_ROOT to
-the machine's kit location when it is unset, and then calls `make test`.
+among them when `python3 -m venv` cannot make an environment), sets PDK_ROOT and
+FLOW_HOME to the machine's locations when they are unset, and then calls
+`make test`.
 
 ## 3. Tools
 
