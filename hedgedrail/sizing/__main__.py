@@ -2,7 +2,6 @@
 # hedgedrail/sizing/__main__.py  --  command line of the sizing study
 # ---------------------------------------------------------------------------
 import argparse
-import concurrent.futures
 import os
 import sys
 import time
@@ -66,16 +65,7 @@ def _jobs(arguments):
 
 
 def _measure(jobs, processes):
-    results = [None] * len(jobs)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=processes) as pool:
-        futures = {pool.submit(_run, job): index for index, job in enumerate(jobs)}
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                results[futures[future]] = future.result()
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    results = study.run_pool(_run, jobs, processes)
     margins = [result for job, result in zip(jobs, results) if isinstance(job, study.MarginJob)]
     rails = [row for job, result in zip(jobs, results) if isinstance(job, study.RailJob) for row in result]
     return margins, rails

@@ -2,7 +2,6 @@
 # hedgedrail/sizing/margin.py  --  write margin of the three ratioed cells
 # ---------------------------------------------------------------------------
 import argparse
-import concurrent.futures
 import os
 import re
 import sys
@@ -375,17 +374,7 @@ def _jobs(arguments):
 
 
 def _measure(jobs, processes):
-    results = [None] * len(jobs)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=processes) as pool:
-        futures = {pool.submit(point_figures, job): index for index, job in enumerate(jobs)}
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                results[futures[future]] = future.result()
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return results
+    return study.run_pool(point_figures, jobs, processes)
 
 
 def margin(arguments, command):

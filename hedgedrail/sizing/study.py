@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # hedgedrail/sizing/study.py  --  keeper and rail figures of hdr_cdr_1
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import re
 import shutil
 import sys
@@ -258,6 +259,22 @@ def rail_figures(job):
             raise MeasurementError(f"{where}: {name} is {time_ps:g} ps")
         rows.append(RailFigure(figure, job.label, job.corner, loads[true_load], loads[false_load], time_ps))
     return rows
+
+
+# ---------------------------------------------------------------- runs
+def run_pool(function, jobs, processes):
+    """function(job) of every job, in job order, on a pool of processes; the first error stops the rest."""
+    results = [None] * len(jobs)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=processes) as pool:
+        futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                results[futures[future]] = future.result()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return results
 
 
 # ---------------------------------------------------------------- command line
