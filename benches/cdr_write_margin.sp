@@ -28,7 +28,7 @@ CDA_F dn_a_f 0 10f
 CUB_F up_b_f 0 10f
 CDB_F dn_b_f 0 10f
 
-.tran 0.1n 1215n 0 0.5n
+.tran 0.1n 1215n 0 2n
 
 .control
 run
