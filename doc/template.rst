@@ -80,8 +80,8 @@ flipped in y. The supplies are the cells' own Metal1 rails, pinned as VDD and
 VSS. Signals are routed on Metal2 and Metal3. The GDS of the row is written by
 KLayout from the DEF with the cells' own GDS (hedgedrail/block/gds.py).
 
-The result of the trial in the CI run that the README's time table names is
-given below.
+The result of the trial in ``bash .ci/run`` on a fresh clone of commit ef571fd
+(8 cores) is given below.
 
 =================================  ===============================================
 Item                               Result
@@ -101,42 +101,51 @@ and the trial clean in the kit's DRC, the template of section 1 is final.
 3. Sign-off status
 ==================
 
-The template's cells (hdr_inv_1, hdr_cdr_1, hdr_tap_1 and the three fill
-cells) are judged in every run of ``signoff run signoff/hdr_hv.toml``. The
-table below lists every check of the sign-off run inside ``bash .ci/run`` on
-a fresh clone of commit f2232b8, on this machine with 8 cores, with the notes
-that the run printed. The run ended with SIGNOFF OPEN, because the routed
-check has no block to judge yet.
+The library's cells are judged in every run of ``signoff run
+signoff/hdr_hv.toml``, and the three ratioed cells again in ``signoff run
+signoff/hdr_hv_margin.toml``. The table below lists every check of the library
+configuration in the sign-off run inside ``bash .ci/run`` on a fresh clone of
+commit ef571fd, on this machine with 8 cores, with the notes that the run
+printed. The run ended with SIGNOFF PASS.
 
 ==============  ===================  ===============================================
 Check           Items passed         Content and notes of the run
 ==============  ===================  ===============================================
 lock            2 of 2               limits file equal to the locked one
-drc             6 of 6               kit KLayout deck; density and antenna rules
+drc             9 of 9               kit KLayout deck; density and antenna rules
                                      not run
 abutment        1 of 1               row cells side by side in every pair and flip;
                                      above and below, each cell meets itself and a
                                      sample of the others
-lvs             12 of 12             Magic and Netgen against cells/; a tap's well
+lvs             18 of 18             Magic and Netgen against cells/; a tap's well
                                      ties are not judged in its own cell
-pex             6 of 6               capacitance only, no wire resistance
-lef             18 of 18             size, site, pins and cover
-original        2 of 2               no cell equals a kit cell; cells without
+pex             9 of 9               capacitance only, no wire resistance
+lef             27 of 27             size, site, pins and cover
+original        5 of 5               no cell equals a kit cell; cells without
                                      devices are not compared
-routed          0 of 1 (open)        no routed block yet, a row of signoff/pending
-logic           13 of 13             extracted cells against Verilog and Liberty
-                                     functions; cells without outputs not simulated
-liberty         54 of 54             OpenSTA and Yosys read the Liberty files, which
+routed          11 of 11             the routing trial row (section 2); its timing,
+                                     antennas and density are not checked
+logic           33 of 33             extracted cells against Verilog and Liberty
+                                     functions, with each cell's legal inputs;
+                                     cells without outputs not simulated
+liberty         87 of 87             OpenSTA and Yosys read the Liberty files, which
                                      agree with the other views
-arcs            66 of 66             Liberty tables against fresh ngspice runs; the
-                                     output energies of hdr_cdr_1 are not simulated,
-                                     since no legal input sequence shows them alone
-spec            2 of 2               qt_load_coupling and rail_overlap at both
+arcs            149 of 149           Liberty tables against fresh ngspice runs; the
+                                     output energies of hdr_cdr_1, hdr_rsnor_1 and
+                                     hdr_rep_1 are not simulated, since no legal
+                                     input sequence shows them alone
+spec            6 of 6               load coupling and overlap of the output pairs
+                                     of hdr_cdr_1, hdr_rep_1 and hdr_rsnor_1 at both
                                      library corners
-rebuilt         14 of 14             committed LEF, Liberty and Verilog equal the
+rebuilt         20 of 20             committed LEF, Liberty and Verilog equal the
                                      rebuilt ones
 goals           not applicable       no goal has a bound
-faults          1 of 1               networks_swapped is caught by lvs
+faults          2 of 2               networks_swapped and rs_swapped are caught by
+                                     lvs
 ==============  ===================  ===============================================
 
-The template is not final until the routing trial of section 2 has run.
+The margin configuration in the same CI run passed lock, drc (3 of 3), lvs
+(3 of 3), pex (3 of 3), spec (41 of 41) and faults (keeper_strong, 1 of 1),
+and ended with SIGNOFF PASS. It has no LEF or rebuilt views to judge. No
+limits file of its name is locked, so its limits (doc/cells.rst, Section 6)
+are written in the configuration itself.

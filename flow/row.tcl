@@ -160,15 +160,23 @@ timed detailed_route {
 }
 
 # ---------------------------------------------------------------- results
+# The report is read and its count checked against the router's own, so a
+# missing or unread report never counts as clean.
+if {![file exists $out_dir/row.drc.rpt]} {
+  puts stderr "row: the router wrote no DRC report ($out_dir/row.drc.rpt)"
+  exit 1
+}
 set violations 0
-if {[file exists $out_dir/row.drc.rpt]} {
-  set report [open $out_dir/row.drc.rpt]
-  foreach line [split [read $report] "\n"] {
-    if {[string match "violation type:*" [string trim $line]]} {
-      incr violations
-    }
+set report [open $out_dir/row.drc.rpt]
+foreach line [split [read $report] "\n"] {
+  if {[string match "violation type:*" [string trim $line]]} {
+    incr violations
   }
-  close $report
+}
+close $report
+if {$violations != [detailed_route_num_drvs]} {
+  puts stderr "row: the DRC report lists $violations violations, the router counts [detailed_route_num_drvs]"
+  exit 1
 }
 puts "router DRC count: $violations"
 
