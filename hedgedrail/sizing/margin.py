@@ -146,7 +146,7 @@ def option_lengths(length_um):
 
 def dc_deck(ratioed, write, corner, netlist):
     """The ramped input of one write swept alone in DC, from the state it writes over."""
-    vdd, half = corner.vdd, corner.vdd / 2
+    vdd = corner.vdd
     nets = {port: spice.node(port) for port in ratioed.ports}
     nets[write.ramped] = "ramp"
     first, last, step = (0, vdd, DC_STEP_V) if write.rising else (vdd, 0, -DC_STEP_V)
@@ -162,21 +162,8 @@ def dc_deck(ratioed, write, corner, netlist):
              spice.OPTIONS,
              f".dc vramp {first:.9g} {last:.9g} {step:g}"]
 
-    output = f"v({nets[write.output]})"
-    if write.rising:
-        starts_opposite, crosses, edge = f"{output}[0] < {half:.9g}", f"vecmax({output}) > {half:.9g}", "rise"
-    else:
-        starts_opposite, crosses, edge = f"{output}[0] > {half:.9g}", f"vecmin({output}) < {half:.9g}", "fall"
-    lines += [".control",
-              "run",
-              f"let trip = {never_written(write):g}",
-              f"if {starts_opposite} & {crosses}",
-              f"  meas dc input_at_trip find v(ramp) when {output}={half:.9g} {edge}=1",
-              f"  let trip = input_at_trip / {vdd:.9g}",
-              "end",
-              f"echo \"dc_trip_{write.name} = $&trip\"",
-              ".endc",
-              ".end"]
+    lines += study.trip_control(f"v({nets[write.output]})", vdd, write.rising, never_written(write),
+                                f"dc_trip_{write.name}")
     return "\n".join(lines)
 
 

@@ -122,7 +122,7 @@ def connections(ramped):
 
 def dc_deck(corner, netlist, ramped):
     """One stack input swept alone in DC from the opposite state."""
-    vdd, half = corner.vdd, corner.vdd / 2
+    vdd = corner.vdd
 
     # opposite state
     # The DC sweep holds the state it is started in, so the cell is started in
@@ -137,17 +137,31 @@ def dc_deck(corner, netlist, ramped):
              spice.OPTIONS,
              f".dc vramp 0 {vdd:.9g} {DC_STEP_V:g}"]
 
-    lines += [".control",
-              "run",
-              "let trip = 1",
-              f"if v(up_{ramped})[0] < {half:.9g} & vecmax(v(up_{ramped})) > {half:.9g}",
-              f"  meas dc input_at_trip find v(ramp) when v(up_{ramped})={half:.9g} rise=1",
-              f"  let trip = input_at_trip / {vdd:.9g}",
-              "end",
-              f"echo \"dc_trip_{ramped} = $&trip\"",
-              ".endc",
-              ".end"]
+    lines += trip_control(f"v(up_{ramped})", vdd, True, 1, f"dc_trip_{ramped}")
     return "\n".join(lines)
+
+
+def trip_control(output, vdd, rising, never, figure):
+    """Control lines that print figure, the ramp level where output crosses VDD / 2 as a fraction of VDD.
+
+    A sweep whose output does not start on the far side of VDD / 2 and cross
+    it prints never instead.
+    """
+    half = vdd / 2
+    if rising:
+        starts_opposite, crosses, edge = f"{output}[0] < {half:.9g}", f"vecmax({output}) > {half:.9g}", "rise"
+    else:
+        starts_opposite, crosses, edge = f"{output}[0] > {half:.9g}", f"vecmin({output}) < {half:.9g}", "fall"
+    return [".control",
+            "run",
+            f"let trip = {never:g}",
+            f"if {starts_opposite} & {crosses}",
+            f"  meas dc input_at_trip find v(ramp) when {output}={half:.9g} {edge}=1",
+            f"  let trip = input_at_trip / {vdd:.9g}",
+            "end",
+            f"echo \"{figure} = $&trip\"",
+            ".endc",
+            ".end"]
 
 
 # ---------------------------------------------------------------- write margin
