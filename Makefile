@@ -33,7 +33,8 @@ export FLOW_HOME
 # step timer, printed as "time STEP: N s"
 TIMED = TIMEFORMAT="time $@: %R s"; time
 
-.PHONY: all setup cells lef extract lib verilog views row sizing signoff pytest test pending clean
+.PHONY: all setup cells lef extract lib verilog views row sizing seu-spacing seu-check seu-reports \
+        signoff pytest test pending clean
 
 all: signoff
 
@@ -78,6 +79,24 @@ row: lef
 sizing: setup
 	$(TIMED) { $(PYTHON) -m hedgedrail.sizing --out reports && $(PYTHON) -m hedgedrail.sizing.margin --out reports; }
 
+# ---------------------------------------------------------------- upset study
+# The strike study itself runs only inside sign-off (benches seu_*).
+SEU_CELLS  := hdr_cdr_1 hdr_csr_1 hdr_rep_1
+SIGNOFF_RUN := build/signoff/hdr_hv/spec
+
+seu-spacing: cells
+	$(TIMED) $(PYTHON) -m hedgedrail.upset.layout --gds build/gds --schematics cells --out reports/seu_spacing.csv $(SEU_CELLS)
+
+# dr_hold at the typical corner on the extracted hdr_cdr_1, against the
+# committed report; the fault keeper_weak runs it on its copy
+seu-check:
+	$(TIMED) $(PYTHON) -m hedgedrail.upset run hdr_cdr_1 --cases dr_hold --corner $(TYPICAL) \
+	  --out build/seu-check --against reports/seu_$(TYPICAL).csv
+
+# copies the strike tables of the last sign-off run into reports/
+seu-reports:
+	$(PYTHON) -m hedgedrail.upset collect --run $(SIGNOFF_RUN) --reports reports
+
 # ---------------------------------------------------------------- sign-off and tests
 signoff: views row
 	$(TIMED) signoff run $(CONFIG)
@@ -92,6 +111,7 @@ pending:
 
 test: views row pytest pending
 	TIMEFORMAT="time signoff: %R s"; time signoff run $(CONFIG)
+	$(PYTHON) -m hedgedrail.upset compare --run $(SIGNOFF_RUN) --reports reports
 	TIMEFORMAT="time signoff margin: %R s"; time signoff run $(MARGIN)
 
 clean:

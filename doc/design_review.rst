@@ -113,7 +113,10 @@ not exist yet is a row of signoff/pending.
      - The keeper_weak fault compared the lowered figure with itself.
      - medium
      - Study writes into its run folder; the committed CSV is the baseline.
-     - Not built yet (upset study, pending).
+     - The sign-off benches seu_cdr, seu_csr and seu_rep write into their run
+       folders, and `make test` compares them with the committed
+       reports/seu_CORNER.csv. The fault keeper_weak runs `make seu-check`
+       on its copy against the committed typical report (doc/seu.rst).
 
 2. Cases from the second review
 ===============================
@@ -163,7 +166,10 @@ exists.
      - medium
      - Strike polarity chosen from the node's diffusion in the layout: n+
        only is discharged, p+ only is charged, both follow the logic level.
-     - Not built yet (upset study, pending row with this rule).
+     - The upset study reads each node's diffusion from the generated GDS
+       (hedgedrail/upset/layout.py). tests/test_upset_layout.py checks that
+       n_set, n_reset and n_mid are n+ only and p_mid is p+ only, and
+       tests/test_upset.py that n_reset is discharged while it sits at 0.
 
 3. Review of the buffered C-element
 ===================================
@@ -223,7 +229,10 @@ not in this repository.
      - medium
      - The upset study states its time step, checks it against a 1 ps run at
        one node per cell, and runs at the library corners only.
-     - Not built yet (upset study, pending row with this rule).
+     - The study runs 48 searches per corner at a 10 ps step limit, only in
+       sign-off. tests/test_upset.py repeats one node per cell at 1 ps and
+       requires the critical charges to agree within 2 %. The README's time
+       table gives the signoff step.
    * - B5
      - Against the 8-device hdr_csr_1 the 16-device hdr_cdr_1 is about 2.5
        times the area, so a whole-cell comparison credits the dual-rail style
@@ -295,5 +304,7 @@ run.
      - low
      - The upset study also reports, per node of the dual-rail cells, the
        least charge that puts both outputs above VDD / 2.
-     - Not built yet (upset study, pending row with this rule).
+     - Column qboth_fc of reports/seu_CORNER.csv and doc/seu.rst Section 5.
+       The least is 49.2 fC (hdr_rep_1) and 49.6 fC (hdr_cdr_1) at the
+       typical corner.
 

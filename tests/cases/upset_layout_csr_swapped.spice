@@ -1,0 +1,17 @@
+* ---------------------------------------------------------------------------
+* upset_layout_csr_swapped.spice  --  hdr_csr_1 with its NMOS stack inputs swapped
+* ---------------------------------------------------------------------------
+.subckt hdr_csr_1 A B Q VDD VSS
+* pull-up stack
+MP_A X A P_MID VDD sg13_hv_pmos w=1.33u l=0.45u
+MP_B P_MID B VDD VDD sg13_hv_pmos w=1.33u l=0.45u
+* pull-down stack, B above A
+MN_A X B N_MID VSS sg13_hv_nmos w=1.33u l=0.45u
+MN_B N_MID A VSS VSS sg13_hv_nmos w=1.33u l=0.45u
+* output inverter
+MP_Q Q X VDD VDD sg13_hv_pmos w=1.33u l=0.45u
+MN_Q Q X VSS VSS sg13_hv_nmos w=1.33u l=0.45u
+* keeper
+MP_KEEP X Q VDD VDD sg13_hv_pmos w=0.76u l=3.33u
+MN_KEEP X Q VSS VSS sg13_hv_nmos w=0.50u l=3.33u
+.ends hdr_csr_1

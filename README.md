@@ -43,7 +43,16 @@ naming the one that is missing.
 | Command     | Work                                                                  |
 |-------------|-----------------------------------------------------------------------|
 | `make`      | builds every layout and view and the routing trial row, then runs the sign-off |
-| `make test` | builds, runs the project's tests (pytest), prints the pending list and runs the sign-off |
+| `make test` | builds, runs the project's tests (pytest), prints the pending list, runs the sign-off and compares its strike tables with reports/seu_CORNER.csv |
+
+The upset study (doc/seu.rst) runs only inside the sign-off, as the benches
+seu_cdr, seu_csr and seu_rep. Three more targets serve it.
+
+| Target             | Work                                                              |
+|--------------------|-------------------------------------------------------------------|
+| `make seu-reports` | copies the strike tables of the last sign-off run into reports/   |
+| `make seu-spacing` | writes reports/seu_spacing.csv from the generated layouts         |
+| `make seu-check`   | strikes hdr_cdr_1 in dr_hold at the typical corner and fails when its least critical charge is below the committed report (fault keeper_weak) |
 
 CI runs `.ci/run`, which installs the missing Debian packages (python3-venv
 among them when `python3 -m venv` cannot make an environment), sets PDK_ROOT and
@@ -63,7 +72,7 @@ none stands in for another.
 | OpenROAD                               | routing trial of a row of every cell     |
 | PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2 | layout generation                    |
 | KLayout (Python module klayout)        | GDS post-processing, LEF writer          |
-| ngspice with the kit's PSP models      | characterisation                         |
+| ngspice with the kit's PSP models      | characterisation, upset study            |
 | Magic, Netgen, KLayout                 | used by the sign-off                     |
 | Icarus Verilog                         | Verilog model tests                      |
 | IHP SG13G2 kit in $PDK_ROOT            | devices, rules, models                   |
@@ -112,7 +121,7 @@ The folders of the repository and their content are listed below.
 
 | Folder               | Content                                             |
 |----------------------|-----------------------------------------------------|
-| hedgedrail/          | Python package: template, generators, views, characteriser, sizing study, routing trial netlist and GDS |
+| hedgedrail/          | Python package: template, generators, views, characteriser, sizing study, upset study, routing trial netlist and GDS |
 | flow/                | OpenROAD script of the routing trial                |
 | cells/               | schematics                                          |
 | benches/             | ngspice decks of the project's own benches          |
@@ -120,5 +129,5 @@ The folders of the repository and their content are listed below.
 | reports/             | short CSV reports of the studies, each naming its generator |
 | signoff/             | configuration, copy of the locked limits, pending list |
 | tests/               | pytest; tests/cases for own inputs, tests/faults for fault patches |
-| doc/                 | template, cells, design review                      |
+| doc/                 | template, cells, upset study, design review         |
 | build/               | everything generated, ignored by git                |
