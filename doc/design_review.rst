@@ -37,11 +37,10 @@ not exist yet is a row of signoff/pending.
      - Budget with 8-core and 2-core columns, pools sized to the core count,
        one ngspice process per 7 x 7 table, upset study only inside sign-off.
      - The README's step-time table, from timed runs of .ci/run on 8 cores
-       and on 2 cores (taskset), exists for the cells built so far: 667 s
-       and 1657 s at commit ef571fd. The margin configuration alone takes
-       885 s on 2 cores against the plan's 3 minutes, so the budget of the
-       whole library is not met yet on paper and must be found again before
-       the upset study is added.
+       and on 2 cores (taskset), exists for the cells built so far and the
+       upset study: 919 s and 2108 s at commit 53ee2f9, within 19 and 49
+       minutes. The upset study runs only inside sign-off, and its pools
+       take the number of cores that the run may use.
    * - R2
      - hdr_buf_4 and the tie cells had no use in the routed block, and greedy
        fill need not place every fill width, so sign-off's routed check fails.

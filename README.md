@@ -87,29 +87,32 @@ signed off while that list holds a row.
 ## 4. CI time
 
 Each make step prints its time as a line "time STEP: N s". The table below
-gives the times of `bash .ci/run` on two fresh clones of commit ef571fd with an
+gives the times of `bash .ci/run` on two fresh clones of commit 53ee2f9 with an
 empty HOME, on this machine with 8 cores, and of the same run restricted to
 2 cores with taskset. The budget is that of the plan for the whole library,
 19 minutes on 8 cores and 49 on 2, against the 60-minute CI limit.
 
 | Step                          | 8 cores (s) | 2 cores (s) |
 |-------------------------------|-------------|-------------|
-| setup (venv from PyPI)        | 34          | 44          |
-| cells                         | 3           | 4           |
-| lef                           | 0.3         | 0.4         |
+| setup (venv from PyPI)        | 43          | 58          |
+| cells                         | 3           | 5           |
+| lef                           | 0.4         | 0.4         |
 | extract                       | 2           | 3           |
-| lib (two corners)             | 74          | 309         |
-| verilog                       | 0.2         | 0.2         |
+| lib (two corners)             | 83          | 307         |
+| verilog                       | 0.1         | 0.2         |
 | row (routing trial)           | 3           | 3           |
-| pytest                        | 252         | 260         |
-| signoff run, library          | 67          | 141         |
-| signoff run, margin           | 227         | 885         |
-| whole .ci/run                 | 667         | 1657        |
+| pytest                        | 268         | 287         |
+| signoff run, library          | 248         | 710         |
+| signoff run, margin           | 259         | 722         |
+| whole .ci/run                 | 919         | 2108        |
 
-The margin configuration runs 450 simulations: 20 corner points and 120
-mismatch samples for each of its three decks. It takes 15 of the 28 minutes on
-2 cores, against 3 minutes in the plan's budget, so the budget of the whole
-library on 2 cores must be found again before the upset study is added.
+The library's sign-off now holds the upset study. Its spec group, mostly the
+study's three benches, took 177 s of the 248 s on 8 cores and 545 s of the
+710 s on 2 cores. Its faults group holds keeper_weak, which runs the dr_hold
+study twice. The margin
+configuration runs 450 simulations: 20 corner points and 120 mismatch samples
+for each of its three decks. The whole run takes 35 minutes on 2 cores, within
+the plan's 49, with the cells of the first release still to come.
 
 The sizing studies (`make sizing`) are not part of CI. On 8 cores the study of
 hdr_cdr_1 took 78 s and the margin study of the three ratioed cells 144 s, with
