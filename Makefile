@@ -15,7 +15,7 @@ TYPICAL    := typ_3p30V_25C
 
 # kit location, given by the machine
 ifeq ($(strip $(PDK_ROOT)),)
-ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out clean pending synth synth-files,$(or $(MAKECMDGOALS),all)),)
 $(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
 endif
 endif
@@ -34,7 +34,7 @@ export FLOW_HOME
 TIMED = TIMEFORMAT="time $@: %R s"; time
 
 .PHONY: all setup cells lef extract lib verilog views row sizing seu-spacing seu-check seu-reports \
-        signoff pytest test pending clean
+        synth synth-files signoff pytest test pending clean
 
 all: signoff
 
@@ -97,6 +97,22 @@ seu-check:
 seu-reports:
 	$(PYTHON) -m hedgedrail.upset collect --run $(SIGNOFF_RUN) --reports reports
 
+# ---------------------------------------------------------------- controller synthesis
+GRAPH      := tests/cases/pipeline_stage
+SYNTH      := $(PYTHON) -m hedgedrail.synth
+
+# checks the committed state graph and covers, derives the covers afresh and
+# writes both netlists with their fork measure
+synth: setup
+	$(TIMED) { $(SYNTH) check $(GRAPH).sg --covers $(GRAPH).covers && \
+	  $(SYNTH) check $(GRAPH).sg && \
+	  $(SYNTH) netlists $(GRAPH).sg --covers $(GRAPH).covers --out build/synth; }
+
+# rewrites the committed state graph and covers from the signal transition graph
+synth-files: setup
+	$(SYNTH) expand $(GRAPH).g --out $(GRAPH).sg
+	$(SYNTH) covers $(GRAPH).sg --out $(GRAPH).covers
+
 # ---------------------------------------------------------------- sign-off and tests
 signoff: views row
 	$(TIMED) signoff run $(CONFIG)
@@ -109,7 +125,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: views row pytest pending
+test: views row synth pytest pending
 	TIMEFORMAT="time signoff: %R s"; time signoff run $(CONFIG)
 	$(PYTHON) -m hedgedrail.upset compare --run $(SIGNOFF_RUN) --reports reports
 	TIMEFORMAT="time signoff margin: %R s"; time signoff run $(MARGIN)

@@ -79,15 +79,23 @@ not exist yet is a row of signoff/pending.
      - Four NOR RS latches power up in either state, so 15 of 16 start states
        of the slice are wrong.
      - high
-     - Input RST folded into the covers.
-     - Not built yet (demonstrator, pending).
+     - Input RST folded into the covers. Folded alone it sets and resets Ao
+       and csc0 together at some power-up codes, so the products of Set(Ao)
+       and Reset(csc0) also take RST_F (doc/demonstrator.rst Section 3.1).
+     - The cover check prints both reset results, and tests/test_synth_covers.py
+       shows that with RST low the covers equal the graph's at all 64 codes,
+       that with RST high no latch is set and reset together, and that RST
+       without RST_F conflicts for Ao and csc0. The Icarus runs that start with
+       RST are not built yet (pending row study:demonstrator).
    * - R7
      - Ri- and Ai+ are concurrent, so a fixed-order check fails a correct
        circuit under random environment delays.
      - medium
      - Random runs judged against the state graph, one directed run for the
        paper's order.
-     - Not built yet (demonstrator, pending).
+     - The state graph exists (tests/cases/pipeline_stage.sg), and a test
+       shows that the paper's order is one of its paths. The Icarus runs
+       and their judge are not built yet (pending row study:demonstrator).
    * - R8
      - Pin strips landed 0.095 to 0.225 um off the 0.48 um Metal2 tracks.
      - medium

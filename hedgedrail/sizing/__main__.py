@@ -7,6 +7,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..command import command_main
 from ..files import write_whole
 from ..characterise.errors import CharacteriseError
 from . import study
@@ -143,7 +144,7 @@ def sizing(arguments, command):
 
 
 def main(argv=None):
-    return study.command_main("sizing", "hedgedrail.sizing", _arguments, sizing, argv)
+    return command_main("sizing", "hedgedrail.sizing", _arguments, sizing, argv)
 
 
 if __name__ == "__main__":

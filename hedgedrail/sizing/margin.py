@@ -11,6 +11,7 @@ from pathlib import Path
 
 from ..characterise import spice
 from ..characterise.errors import CharacteriseError, MeasurementError
+from ..command import command_main
 from ..files import write_whole
 from . import study
 
@@ -382,7 +383,7 @@ def margin(arguments, command):
 
 
 def main(argv=None):
-    return study.command_main("margin", "hedgedrail.sizing.margin", _arguments, margin, argv)
+    return command_main("margin", "hedgedrail.sizing.margin", _arguments, margin, argv)
 
 
 if __name__ == "__main__":

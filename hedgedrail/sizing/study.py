@@ -4,7 +4,6 @@
 import concurrent.futures
 import re
 import shutil
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -289,17 +288,3 @@ def run_pool(function, jobs, processes):
                 future.cancel()
             raise
     return results
-
-
-# ---------------------------------------------------------------- command line
-def command_main(program, module, parse, body, argv):
-    """Parse argv, run body(arguments, command line); 0, or 1 with the error on stderr."""
-    argv = sys.argv[1:] if argv is None else list(argv)
-    arguments = parse(argv)
-    command = " ".join([f"python -m {module}", *argv])
-    try:
-        body(arguments, command)
-    except CharacteriseError as error:
-        print(f"{program}: error: {error}", file=sys.stderr)
-        return 1
-    return 0

@@ -11,7 +11,7 @@ from hedgedrail.characterise import spice
 from hedgedrail.characterise.corners import read_corners
 from hedgedrail.characterise.errors import CharacteriseError
 from hedgedrail.files import write_whole
-from hedgedrail.sizing.study import command_main
+from hedgedrail.command import command_main
 
 from . import report, strike
 from .cases import CASES, CELL_CASES

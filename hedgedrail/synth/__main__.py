@@ -1,0 +1,165 @@
+# ---------------------------------------------------------------------------
+# hedgedrail/synth/__main__.py  --  command line of controller synthesis
+# ---------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+from hedgedrail.command import command_main
+from hedgedrail.files import write_whole
+
+from . import covers as cover_module
+from . import stg
+from .checks import analyse
+from .graph import read_state_graph
+from .model import SynthError, StateGraph, cover_text
+
+PROGRAM = "python -m hedgedrail.synth"
+
+
+# ---------------------------------------------------------------- check
+def _graph_checked(path):
+    """(graph, analysis, failed) with one line printed per property."""
+    graph = read_state_graph(path)
+    analysis = analyse(graph)
+    print(f"{graph.model}: {len(analysis.reachable)} states, {len(graph.arcs)} arcs, "
+          f"signals {' '.join(analysis.signals)}")
+    failed = False
+    for name, problems in analysis.problems.items():
+        print(f"{name:20s} {'fail' if problems else 'pass'}")
+        for problem in problems:
+            print(f"  {problem}")
+        failed = failed or bool(problems)
+    return graph, analysis, failed
+
+
+def check(arguments):
+    graph, analysis, failed = _graph_checked(arguments.graph)
+    if failed:
+        raise SynthError(f"{arguments.graph}: the state graph fails the checks above")
+
+    if arguments.covers:
+        covers = cover_module.read_covers(arguments.covers, graph)
+        print(f"{'covers':20s} from {arguments.covers}")
+    else:
+        covers = cover_module.derive(analysis)
+        print(f"{'covers':20s} derived")
+
+    problems = cover_module.check(analysis, covers)
+    for signal in graph.non_inputs:
+        for index, name in enumerate(("Set", "Reset")):
+            found = problems.get((signal, name))
+            cover = covers[signal][index] if signal in covers else ()
+            print(f"{name}({signal}) = {cover_text(cover)}{'' if found else '   (MCC and regions pass)'}")
+            for problem in found or ():
+                print(f"  {problem}")
+
+    conflicts, changes = _reset_checks(analysis, covers)
+    if problems or conflicts or changes:
+        raise SynthError(f"{arguments.graph}: {len(problems)} covers fail, {len(conflicts)} reset conflicts, "
+                         f"{len(changes)} changes with the reset low")
+    print("check: pass")
+
+
+def _reset_checks(analysis, covers):
+    """Reset fold of the pipeline-stage controller; (conflicts, changes), or none for another graph."""
+    needed = {signal for signal, _ in cover_module.FOLDS} | set(cover_module.RESET_LOW)
+    if not needed <= set(analysis.signals):
+        print(f"{'reset':20s} no fold: the reset input is defined for {' '.join(sorted(needed))}")
+        return [], []
+    folded = cover_module.fold_reset(covers)
+    conflicts = cover_module.reset_conflicts(analysis.signals, folded)
+    changes = cover_module.reset_low_changes(analysis.signals, covers, folded)
+    print(f"{'reset high':20s} {'fail' if conflicts else 'pass'} (no latch set and reset together)")
+    for signal, code in conflicts:
+        print(f"  {signal} at {code}")
+    print(f"{'reset low':20s} {'fail' if changes else 'pass'} (covers as derived from the graph)")
+    for signal, code in changes:
+        print(f"  {signal} at {code}")
+    return conflicts, changes
+
+
+# ---------------------------------------------------------------- generated files
+def expand(arguments):
+    graph = stg.read_stg(arguments.stg)
+    write_whole(arguments.out, stg.state_graph_text(graph, f"{PROGRAM} expand {arguments.stg}"))
+    print(f"{arguments.out}: written")
+
+
+def derive(arguments):
+    graph, analysis, failed = _graph_checked(arguments.graph)
+    if failed:
+        raise SynthError(f"{arguments.graph}: the state graph fails the checks above")
+    text = cover_module.covers_text(cover_module.derive(analysis), f"{PROGRAM} covers {arguments.graph}")
+    write_whole(arguments.out, text)
+    print(f"{arguments.out}: written")
+
+
+def netlists(arguments):
+    """Both gate-level netlists, and the fork measure of each."""
+    from . import netlist
+
+    graph, analysis, failed = _graph_checked(arguments.graph)
+    if failed:
+        raise SynthError(f"{arguments.graph}: the state graph fails the checks above")
+    covers = cover_module.read_covers(arguments.covers, graph)
+    problems = cover_module.check(analysis, covers)
+    if problems:
+        raise SynthError(f"{arguments.covers}: covers fail their check; run the check command")
+
+    folded = cover_module.fold_reset(covers)
+    reset_graph = StateGraph(graph.path, graph.model, graph.inputs + (cover_module.RESET,), graph.outputs,
+                             graph.internal, graph.states, graph.arcs, graph.marking)
+    generator = f"{PROGRAM} netlists {arguments.graph} --covers {arguments.covers}"
+    texts = {
+        "stdrs": netlist.stdrs_verilog(reset_graph, {signal: pair[0] for signal, pair in folded.items()},
+                                       {signal: pair[1] for signal, pair in folded.items()},
+                                       f"{graph.model}_stdrs", folds=set(), generator=generator),
+        "cg": netlist.complex_gate_verilog(graph, cover_module.next_state(analysis), f"{graph.model}_cg",
+                                           generator=generator),
+    }
+    rails = {f"{cover_module.RESET}_T", f"{cover_module.RESET}_F"}
+    for name, text in texts.items():
+        path = Path(arguments.out) / f"{graph.model}_{name}.v"
+        write_whole(path, text)
+        degrees = netlist.fork_degrees(text)
+        plain = {net: k for net, k in degrees.items() if net not in rails}
+        print(f"{path}: forks {' '.join(map(str, netlist.forks(degrees))) or 'none'}, "
+              f"f(C) = {netlist.fork_measure(degrees)}; without the reset rails "
+              f"forks {' '.join(map(str, netlist.forks(plain))) or 'none'}, f(C) = {netlist.fork_measure(plain)}")
+
+
+# ---------------------------------------------------------------- command line
+def parse(argv):
+    parser = argparse.ArgumentParser(prog=PROGRAM)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("check", help="check a state graph and its covers")
+    command.add_argument("graph")
+    command.add_argument("--covers")
+
+    command = commands.add_parser("expand", help="expand a signal transition graph into a state graph")
+    command.add_argument("stg")
+    command.add_argument("--out", required=True)
+
+    command = commands.add_parser("covers", help="write the derived set and reset covers")
+    command.add_argument("graph")
+    command.add_argument("--out", required=True)
+
+    command = commands.add_parser("netlists", help="write the stdRS and complex-gate netlists")
+    command.add_argument("graph")
+    command.add_argument("--covers", required=True)
+    command.add_argument("--out", required=True)
+    return parser.parse_args(argv)
+
+
+COMMANDS = {"check": check, "expand": expand, "covers": derive, "netlists": netlists}
+
+
+def main(argv=None):
+    return command_main("synth", "hedgedrail.synth", parse,
+                        lambda arguments, _: COMMANDS[arguments.command](arguments), argv, errors=(SynthError,))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

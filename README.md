@@ -43,7 +43,7 @@ naming the one that is missing.
 | Command     | Work                                                                  |
 |-------------|-----------------------------------------------------------------------|
 | `make`      | builds every layout and view and the routing trial row, then runs the sign-off |
-| `make test` | builds, runs the project's tests (pytest), prints the pending list, runs the sign-off and compares its strike tables with reports/seu_CORNER.csv |
+| `make test` | builds, checks the controller's state graph and covers, runs the project's tests (pytest), prints the pending list, runs the sign-off and compares its strike tables with reports/seu_CORNER.csv |
 
 The upset study (doc/seu.rst) runs only inside the sign-off, as the benches
 seu_cdr, seu_csr and seu_rep. Three more targets serve it.
@@ -53,6 +53,16 @@ seu_cdr, seu_csr and seu_rep. Three more targets serve it.
 | `make seu-reports` | copies the strike tables of the last sign-off run into reports/   |
 | `make seu-spacing` | writes reports/seu_spacing.csv from the generated layouts         |
 | `make seu-check`   | strikes hdr_cdr_1 in dr_hold at the typical corner and fails when its least critical charge is below the committed report (fault keeper_weak) |
+
+The demonstrator's controller (doc/demonstrator.rst) is synthesised by the
+package hedgedrail.synth. `make synth` checks the committed state graph
+tests/cases/pipeline_stage.sg and covers tests/cases/pipeline_stage.covers,
+derives the covers afresh, and writes the stdRS and complex-gate netlists with
+their fork measure into build/synth. `make synth-files` rewrites the committed
+state graph and covers from the signal transition graph
+tests/cases/pipeline_stage.g. The command
+`python -m hedgedrail.synth check FILE.sg [--covers FILE]` exits 0 only when
+the graph and every cover pass.
 
 CI runs `.ci/run`, which installs the missing Debian packages (python3-venv
 among them when `python3 -m venv` cannot make an environment), sets PDK_ROOT and
@@ -124,7 +134,7 @@ The folders of the repository and their content are listed below.
 
 | Folder               | Content                                             |
 |----------------------|-----------------------------------------------------|
-| hedgedrail/          | Python package: template, generators, views, characteriser, sizing study, upset study, routing trial netlist and GDS |
+| hedgedrail/          | Python package: template, generators, views, characteriser, sizing study, upset study, controller synthesis, routing trial netlist and GDS |
 | flow/                | OpenROAD script of the routing trial                |
 | cells/               | schematics                                          |
 | benches/             | ngspice decks of the project's own benches          |
@@ -132,5 +142,5 @@ The folders of the repository and their content are listed below.
 | reports/             | short CSV reports of the studies, each naming its generator |
 | signoff/             | configuration, copy of the locked limits, pending list |
 | tests/               | pytest; tests/cases for own inputs, tests/faults for fault patches |
-| doc/                 | template, cells, upset study, design review         |
+| doc/                 | template, cells, upset study, demonstrator, design review |
 | build/               | everything generated, ignored by git                |
