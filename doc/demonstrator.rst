@@ -2,9 +2,9 @@
 .. doc/demonstrator.rst  --  pipeline-stage controller of the demonstrator
 .. ---------------------------------------------------------------------------
 
-====================================
+=====================================
 hedgedrail-hv demonstrator controller
-====================================
+=====================================
 
 1. Specification
 ================
@@ -161,10 +161,11 @@ pulse. The pair Ri_T csc0_T would be turned off again by Ri- before Ro+
 fires. The netlist carries this as a comment at the gate.
 
 f(C) is the sum of k(k - 1) / 2 over every net with k branches, a branch being
-an input pin of a gate or latch, or the output port to the environment. The
-figures below are printed by `make synth`, which every CI run calls. The paper's
-figures are comparisons only. The paper's circuit has no reset, so the stdRS
-netlist is also counted without the two reset rails.
+an input pin of a gate or latch, or the output port to the environment.
+`make synth` prints the figures below in every CI run; these are from the CI
+run of commit e00f4aa. The paper's figures are comparisons only. The paper's
+circuit has no reset, so the stdRS netlist is also counted without the two
+reset rails.
 
 =====================  ===============================  ========  ===========
 Netlist                Forks (nets with k >= 2)         f(C)      Paper f(C)
