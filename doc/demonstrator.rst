@@ -47,14 +47,14 @@ events i1 to i5 left out, is the cycle Ri+, Ro+, Ao+, csc0-, Ai+, csc1-, Ro-,
 Ri-, Ao-, Ai-, csc1+, csc0+. In the state graph it is the path below, which
 ends in the initial state (tests/test_synth_covers.py).
 
-=====  ===========  =====  ===========  =====  ===========
-Step   Arc          Step   Arc          Step   Arc
-=====  ===========  =====  ===========  =====  ===========
-1      s0 Ri+ s1    5      s8 Ai+ s10   9      s23 Ao- s26
-2      s1 Ro+ s2    6      s10 csc1- s15 10    s26 Ai- s30
-3      s2 Ao+ s4    7      s15 Ro- s19  11     s30 csc1+ s34
-4      s4 csc0- s8  8      s19 Ri- s23  12     s34 csc0+ s0
-=====  ===========  =====  ===========  =====  ===========
+=====  ==============  =====  ==============  =====  ==============
+Step   Arc             Step   Arc             Step   Arc
+=====  ==============  =====  ==============  =====  ==============
+1      s0 Ri+ s1       5      s8 Ai+ s10      9      s23 Ao- s26
+2      s1 Ro+ s2       6      s10 csc1- s15   10     s26 Ai- s30
+3      s2 Ao+ s4       7      s15 Ro- s19     11     s30 csc1+ s34
+4      s4 csc0- s8     8      s19 Ri- s23     12     s34 csc0+ s0
+=====  ==============  =====  ==============  =====  ==============
 
 The paper gives the graph only as a figure. The arcs of the csc signals were
 therefore chosen so that this sequence is a path, the graph has complete state
