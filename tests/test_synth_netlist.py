@@ -5,6 +5,7 @@ import itertools
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -312,3 +313,15 @@ def test_inverted_input_shares_one_inverter(tmp_path):
 def test_complex_gate_refuses_a_constant():
     with pytest.raises(SynthError, match="constant 0"):
         netlist.complex_gate_verilog(celement(("a", "b")), {"c": ()}, "celement_cg")
+
+
+# ---------------------------------------------------------------- pipeline-stage controller
+def test_pipeline_netlists_compile(tmp_path):
+    """Both netlists of the committed graph and covers, as make synth writes them."""
+    root = Path(__file__).resolve().parents[1]
+    done = subprocess.run([sys.executable, "-m", "hedgedrail.synth", "netlists", "tests/cases/pipeline_stage.sg",
+                           "--covers", "tests/cases/pipeline_stage.covers", "--out", str(tmp_path / "out")],
+                          cwd=root, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for name in ("stdrs", "cg"):
+        assert compiles(tmp_path, (tmp_path / "out" / f"pipeline_stage_{name}.v").read_text(), name)
