@@ -9,7 +9,7 @@ from hedgedrail.command import command_main
 from hedgedrail.files import write_whole
 
 from . import covers as cover_module
-from . import stg
+from . import netlist, stg
 from .checks import analyse
 from .graph import read_state_graph
 from .model import SynthError, StateGraph, cover_text
@@ -97,8 +97,6 @@ def derive(arguments):
 
 def netlists(arguments):
     """Both gate-level netlists, and the fork measure of each."""
-    from . import netlist
-
     graph, analysis, failed = _graph_checked(arguments.graph)
     if failed:
         raise SynthError(f"{arguments.graph}: the state graph fails the checks above")
@@ -114,7 +112,7 @@ def netlists(arguments):
     texts = {
         "stdrs": netlist.stdrs_verilog(reset_graph, {signal: pair[0] for signal, pair in folded.items()},
                                        {signal: pair[1] for signal, pair in folded.items()},
-                                       f"{graph.model}_stdrs", folds=set(), generator=generator),
+                                       f"{graph.model}_stdrs", generator=generator),
         "cg": netlist.complex_gate_verilog(graph, cover_module.next_state(analysis), f"{graph.model}_cg",
                                            generator=generator),
     }

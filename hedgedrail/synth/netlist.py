@@ -58,7 +58,7 @@ class Mapping:
     """One set or reset cover on the library gates."""
     signal: str
     direction: str            # "set" or "reset"
-    terms: tuple              # cubes of net names, the reset fold included
+    terms: tuple              # cubes of net names
     net: str                  # net on the latch pin
     gates: tuple              # Gate, inputs before outputs; the last drives net
     entered_outside: tuple    # (inner net, arcs) turning it on where the output event is not enabled
@@ -87,9 +87,9 @@ class _Names:
 
 # ---------------------------------------------------------------- state graph values
 class _Spec:
-    """Reachable states with the value of every rail; the reset input is low throughout."""
+    """Reachable states with the value of every rail; a reset input with no arc is low throughout."""
 
-    def __init__(self, graph, reset_net):
+    def __init__(self, graph):
         analysis = analyse(graph)
         self.states = [state for state in graph.states if state in analysis.reachable]
         self.successors = analysis.successors
@@ -97,7 +97,7 @@ class _Spec:
         self.marking = graph.marking
         self.rails = {}
         for state in self.states:
-            values = {reset_net: 0}
+            values = {}
             for signal, value in zip(analysis.signals, analysis.codes[state]):
                 values[f"{signal}_T"] = value
                 values[f"{signal}_F"] = 1 - value
@@ -249,34 +249,24 @@ def _cover_name(signal, direction):
     return f"{direction.capitalize()}({signal})"
 
 
-def _terms(graph, signal, direction, cover):
-    name = _cover_name(signal, direction)
-    terms = []
+def _check_cover(graph, where, cover):
+    """Every cube non-empty and every literal a (signal, 0 or 1) of the graph."""
     for cube in cover:
         if not cube:
-            raise SynthError(f"{name} has an empty cube, which is constant 1")
+            raise SynthError(f"{where} has an empty cube, which is constant 1")
         for literal in cube:
             if (not isinstance(literal, tuple) or len(literal) != 2 or literal[0] not in graph.signals
                     or literal[1] not in (0, 1)):
-                raise SynthError(f"{name}: {literal!r} is not a literal (signal, 0 or 1) of {graph.model}")
-        terms.append(tuple(literal_text(literal) for literal in cube))
-    return terms
+                raise SynthError(f"{where}: {literal!r} is not a literal (signal, 0 or 1) of {graph.model}")
 
 
-def _fold_set(graph, folds, reset_signal):
-    folds = set(folds)
-    for fold in folds:
-        if (not isinstance(fold, tuple) or len(fold) != 2 or fold[0] not in graph.non_inputs
-                or fold[1] not in DIRECTIONS):
-            raise SynthError(f"fold {fold!r} is not (output or internal signal, 'set' or 'reset')")
-    if folds and reset_signal in graph.signals:
-        raise SynthError(f"{reset_signal} is a signal of {graph.model} and cannot also be folded in as a port")
-    return folds
+def _terms(graph, signal, direction, cover):
+    _check_cover(graph, _cover_name(signal, direction), cover)
+    return [tuple(literal_text(literal) for literal in cube) for cube in cover]
 
 
-def stdrs_mapping(graph, set_covers, reset_covers, reset_signal="RST", folds=()):
+def stdrs_mapping(graph, set_covers, reset_covers):
     """Mapping of every set and reset cover, in non-input order, set before reset."""
-    folds = _fold_set(graph, folds, reset_signal)
     given = {"set": set_covers, "reset": reset_covers}
     for direction, covers in given.items():
         extra = sorted(set(covers) - set(graph.non_inputs))
@@ -285,13 +275,11 @@ def stdrs_mapping(graph, set_covers, reset_covers, reset_signal="RST", folds=())
             raise SynthError(f"{direction} covers: missing {' '.join(missing) or 'none'}, "
                              f"not outputs or internal signals: {' '.join(extra) or 'none'}")
 
-    spec = _Spec(graph, reset_signal)
+    spec = _Spec(graph)
     mappings = []
     for signal in graph.non_inputs:
         for direction in DIRECTIONS:
             terms = _terms(graph, signal, direction, given[direction][signal])
-            if (signal, direction) in folds:
-                terms = [(reset_signal,)] + terms
             if not terms:
                 raise SynthError(f"{_cover_name(signal, direction)} is empty; the latch pin would need a tie cell")
             mappings.append(_best(spec, signal, direction, terms))
@@ -362,9 +350,13 @@ def _gate_row(gate):
 
 
 # ---------------------------------------------------------------- stdRS netlist
-def stdrs_verilog(graph, set_covers, reset_covers, module, reset_signal="RST", folds=(), generator=None):
-    """Dual-rail netlist: set and reset gates and one hdr_rsnor_1 per output or internal signal."""
-    mappings = stdrs_mapping(graph, set_covers, reset_covers, reset_signal, folds)
+def stdrs_verilog(graph, set_covers, reset_covers, module, generator=None):
+    """Dual-rail netlist: set and reset gates and one hdr_rsnor_1 per output or internal signal.
+
+    A reset input is an input of the graph with no arc, folded into the covers
+    beforehand (covers.fold_reset), so it gets both rails like any input.
+    """
+    mappings = stdrs_mapping(graph, set_covers, reset_covers)
     names = _Names(module)
     names.add(module, "module")
 
@@ -372,7 +364,6 @@ def stdrs_verilog(graph, set_covers, reset_covers, module, reset_signal="RST", f
         return [f"{signal}_{rail}" for signal in signals for rail in "TF"]
 
     inputs = [names.add(net, "input") for net in rails(graph.inputs)]
-    reset = [] if reset_signal in graph.signals else [names.add(reset_signal, "reset input")]
     outputs = [names.add(net, "output") for net in rails(graph.outputs)]
     internal = [names.add(net, "internal rail") for net in rails(graph.internal)]
     gate_nets = [names.add(gate.output, "gate output") for mapping in mappings for gate in mapping.gates]
@@ -393,8 +384,8 @@ def stdrs_verilog(graph, set_covers, reset_covers, module, reset_signal="RST", f
             names.add(row[1], "gate instance")
 
     lines = _header(graph, generator)
-    lines.append(f"module {module} ({', '.join(inputs + reset + outputs)});")
-    lines += _declaration("input", inputs) + _declaration("input", reset) + _declaration("output", outputs)
+    lines.append(f"module {module} ({', '.join(inputs + outputs)});")
+    lines += _declaration("input", inputs) + _declaration("output", outputs)
     lines += _declaration("wire", internal) + _declaration("wire", gate_nets)
     lines += [""] + _instances(rows) + ["endmodule"]
     return "\n".join(lines) + "\n"
@@ -433,13 +424,7 @@ def complex_gate_verilog(graph, next_covers, module, generator=None):
         where = f"Nxt({signal})"
         if not cover:
             raise SynthError(f"{where} is empty, so {signal} would be constant 0")
-        for cube in cover:
-            if not cube:
-                raise SynthError(f"{where} has an empty cube, so {signal} would be constant 1")
-            for literal in cube:
-                if (not isinstance(literal, tuple) or len(literal) != 2 or literal[0] not in graph.signals
-                        or literal[1] not in (0, 1)):
-                    raise SynthError(f"{where}: {literal!r} is not a literal (signal, 0 or 1) of {graph.model}")
+        _check_cover(graph, where, cover)
         gates[signal] = [tuple(signal_name if value else f"{signal_name}_n" for signal_name, value in cube)
                          for cube in cover]
 

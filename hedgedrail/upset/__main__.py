@@ -15,6 +15,7 @@ from hedgedrail.command import command_main
 
 from . import report, strike
 from .cases import CASES, CELL_CASES
+from .layout import polarities
 from .study import processes, run_cell
 
 LIMITS    = "signoff/hdr_hv.limits.toml"
@@ -24,11 +25,6 @@ CORNERS   = ("typ_3p30V_25C", "slow_3p00V_125C")
 
 
 # ---------------------------------------------------------------- one cell
-def _polarities(cell, gds, schematic):
-    from .layout import polarities
-    return polarities(gds, cell, schematic)
-
-
 def _study(cell, deck, netlist, arguments, out, generator):
     cases = arguments.cases or CELL_CASES.get(cell)
     if not cases:
@@ -37,7 +33,7 @@ def _study(cell, deck, netlist, arguments, out, generator):
     schematic = Path(arguments.schematic or f"cells/{cell}.spice")
 
     started = time.monotonic()
-    results, without = run_cell(deck, netlist, _polarities(cell, gds, schematic), cases, Path(out) / "runs",
+    results, without = run_cell(deck, netlist, polarities(gds, cell, schematic), cases, Path(out) / "runs",
                                 arguments.jobs)
     rows = report.rows_of(results)
     report.write_table(Path(out) / TABLE, rows, generator)
