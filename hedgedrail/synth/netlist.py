@@ -249,6 +249,15 @@ def _cover_name(signal, direction):
     return f"{direction.capitalize()}({signal})"
 
 
+def _check_signals(graph, what, covers):
+    """One cover for exactly every output and internal signal."""
+    extra = sorted(set(covers) - set(graph.non_inputs))
+    missing = [signal for signal in graph.non_inputs if signal not in covers]
+    if extra or missing:
+        raise SynthError(f"{what}: missing {' '.join(missing) or 'none'}, "
+                         f"not outputs or internal signals: {' '.join(extra) or 'none'}")
+
+
 def _check_cover(graph, where, cover):
     """Every cube non-empty and every literal a (signal, 0 or 1) of the graph."""
     for cube in cover:
@@ -269,11 +278,7 @@ def stdrs_mapping(graph, set_covers, reset_covers):
     """Mapping of every set and reset cover, in non-input order, set before reset."""
     given = {"set": set_covers, "reset": reset_covers}
     for direction, covers in given.items():
-        extra = sorted(set(covers) - set(graph.non_inputs))
-        missing = [signal for signal in graph.non_inputs if signal not in covers]
-        if extra or missing:
-            raise SynthError(f"{direction} covers: missing {' '.join(missing) or 'none'}, "
-                             f"not outputs or internal signals: {' '.join(extra) or 'none'}")
+        _check_signals(graph, f"{direction} covers", covers)
 
     spec = _Spec(graph)
     mappings = []
@@ -406,11 +411,7 @@ def _notes(mapping):
 # ---------------------------------------------------------------- complex-gate netlist
 def complex_gate_verilog(graph, next_covers, module, generator=None):
     """Single-rail netlist: one complex gate per output or internal signal and shared input inverters."""
-    extra = sorted(set(next_covers) - set(graph.non_inputs))
-    missing = [signal for signal in graph.non_inputs if signal not in next_covers]
-    if extra or missing:
-        raise SynthError(f"next-state covers: missing {' '.join(missing) or 'none'}, "
-                         f"not outputs or internal signals: {' '.join(extra) or 'none'}")
+    _check_signals(graph, "next-state covers", next_covers)
 
     names = _Names(module)
     names.add(module, "module")
