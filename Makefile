@@ -50,7 +50,7 @@ $(VENV)/.stamp: requirements.txt
 
 # ---------------------------------------------------------------- layout
 cells: setup
-	$(TIMED) $(PYTHON) -m hedgedrail.cells --out build/gds $(CELLS)
+	$(TIMED) $(PYTHON) -m hedgedrail.layout.cells --out build/gds $(CELLS)
 
 lef: cells
 	$(TIMED) $(PYTHON) -m hedgedrail.views.lef --gds build/gds --out build/lef $(CELLS)

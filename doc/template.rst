@@ -9,7 +9,7 @@ hedgedrail-hv leaf template
 1. Template
 ===========
 
-Every cell is drawn on one c4m-flexcell canvas (hedgedrail/template.py) with
+Every cell is drawn on one c4m-flexcell canvas (hedgedrail/layout/template.py) with
 sg13_hv_nmos and sg13_hv_pmos at L = 0.45 um. Rows are 5.88 um high, which is 14
 tracks of the kit's 0.42 um Metal1 and Metal3 pitch, and cells are whole
 multiples of a 0.96 um site, which is two 0.48 um Metal2 tracks. The template
@@ -51,7 +51,7 @@ Every signal pin is a Metal1 strip 0.21 um wide whose centre lies on the
 Metal2 track grid of the cell, x = 0.24 + k x 0.48 um. A Via1 in such a strip
 can only sit at the strip centre, so the via lands on a track. The generators
 hold each strip on its track with a stand-in left neighbour
-(ColumnsCell.on_track in hedgedrail/columns.py), because flexcell has no
+(ColumnsCell.on_track in hedgedrail/layout/columns.py), because flexcell has no
 absolute placement. A pin whose own diffusion or pad cannot reach a track,
 such as an output at the first or last column of a cell (x = 0.255 at the
 least), gets its own strip on the nearest reachable track, joined to the

@@ -4,7 +4,7 @@
 import klayout.db as kdb
 import pytest
 
-from hedgedrail.stretch import StretchError, free_line, stretch
+from hedgedrail.layout.stretch import StretchError, free_line, stretch
 
 METAL1, CONTACT, BOUNDARY = (8, 0), (6, 0), (189, 0)
 

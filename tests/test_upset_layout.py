@@ -32,7 +32,7 @@ POLARITY = {
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    subprocess.run([sys.executable, "-m", "hedgedrail.cells", "--out", str(folder), *STUDIED],
+    subprocess.run([sys.executable, "-m", "hedgedrail.layout.cells", "--out", str(folder), *STUDIED],
                    cwd=ROOT, check=True, capture_output=True, timeout=300)
     return folder
 

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import concurrent.futures
-import os
 import shutil
 import sys
 import time
@@ -15,6 +14,7 @@ from .area import cell_area
 from .corners import read_corners
 from ..files import write_whole
 from .errors import CharacteriseError
+from .pool import processes
 from .liberty import CellFigures, library_text
 from .netlist import read_netlist
 from .pins import PinJob, characterise_pins
@@ -26,7 +26,7 @@ def _arguments(argv):
     parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice")
     parser.add_argument("--out", default="build/lib", help="folder of the Liberty files")
     parser.add_argument("--corner", help="only this corner")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs side by side")
+    parser.add_argument("--jobs", type=int, default=processes(), help="ngspice runs side by side")
     parser.add_argument("--limits", default="signoff/hdr_hv.limits.toml", help="file of the [[corner]] entries")
     parser.add_argument("--gds", default="build/gds", help="folder of the CELL.gds layouts")
     parser.add_argument("--work", default="build/characterise", help="folder of the ngspice runs")

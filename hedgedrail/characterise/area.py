@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from .errors import CharacteriseError
 
-# Row height as in hedgedrail.template, copied since importing that module
+# Row height as in hedgedrail.layout.template, copied since importing that module
 # loads the whole kit description, which takes seconds.
 ROW_HEIGHT = 5.88       # um
 BOUNDARY   = (189, 0)
@@ -17,7 +17,7 @@ def cell_width(gds, name):
     """Width in um of the boundary box of the cell's top in its GDS."""
     gds = Path(gds)
     if not gds.is_file():
-        raise CharacteriseError(f"no layout {gds} for {name}; run 'python -m hedgedrail.cells {name}' first")
+        raise CharacteriseError(f"no layout {gds} for {name}; run 'python -m hedgedrail.layout.cells {name}' first")
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.cell(name)

@@ -2,7 +2,6 @@
 # hedgedrail/sizing/__main__.py  --  command line of the sizing study
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 from ..command import command_main
 from ..files import write_whole
 from ..characterise.errors import CharacteriseError
+from ..characterise import pool
 from . import study
 
 KEEPER_REPORT = "cdr_keeper.csv"
@@ -25,7 +25,7 @@ def _arguments(argv):
                         help="hdr_cdr_1 with its outputs on the storage nodes")
     parser.add_argument("--benches", default="benches", help="folder of the bench decks")
     parser.add_argument("--work", default="build/sizing", help="folder of the ngspice runs")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs side by side")
+    parser.add_argument("--jobs", type=int, default=pool.processes(), help="ngspice runs side by side")
     return parser.parse_args(argv)
 
 
@@ -66,7 +66,7 @@ def _jobs(arguments):
 
 
 def _measure(jobs, processes):
-    results = study.run_pool(_run, jobs, processes)
+    results = pool.run_pool(_run, jobs, processes)
     margins = [result for job, result in zip(jobs, results) if isinstance(job, study.MarginJob)]
     rails = [row for job, result in zip(jobs, results) if isinstance(job, study.RailJob) for row in result]
     return margins, rails

@@ -2,7 +2,6 @@
 # hedgedrail/sizing/margin.py  --  write margin of the three ratioed cells
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import re
 import sys
 import time
@@ -11,6 +10,7 @@ from pathlib import Path
 
 from ..characterise import spice
 from ..characterise.errors import CharacteriseError, MeasurementError
+from ..characterise import pool
 from ..command import command_main
 from ..files import write_whole
 from . import study
@@ -205,7 +205,7 @@ def point_figures(job):
     """Transient and DC figures of every write of one cell at one point."""
     ratioed = CELLS[job.cell]
     where = f"{job.cell} {job.label} at {job.corner.name}"
-    folder = study.clean(job.folder)
+    folder = pool.clean(job.folder)
     tran = transient_figures(ratioed, job.bench, job.corner, job.netlist, folder / "tran", where)
 
     # One DC run per write, since a cell that flips in a shared sweep can carry
@@ -325,7 +325,7 @@ def _arguments(argv):
     parser.add_argument("--work", default="build/sizing/margin", help="folder of the ngspice runs")
     parser.add_argument("--lengths", default=",".join(f"{length:g}" for length in KEEPER_LENGTHS),
                         help=f"lengths of {KEEPER_DEVICE} in hdr_csr_1 to try, um, comma-separated")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs side by side")
+    parser.add_argument("--jobs", type=int, default=pool.processes(), help="ngspice runs side by side")
     return parser.parse_args(argv)
 
 
@@ -362,7 +362,7 @@ def _jobs(arguments):
 
 
 def _measure(jobs, processes):
-    return study.run_pool(point_figures, jobs, processes)
+    return pool.run_pool(point_figures, jobs, processes)
 
 
 def margin(arguments, command):

@@ -1,15 +1,14 @@
 # ---------------------------------------------------------------------------
 # hedgedrail/sizing/study.py  --  keeper and rail figures of hdr_cdr_1
 # ---------------------------------------------------------------------------
-import concurrent.futures
 import re
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..characterise import spice
 from ..characterise.corners import make_corner
 from ..characterise.errors import CharacteriseError, MeasurementError
+from ..characterise.pool import clean
 
 # ---------------------------------------------------------------- limits
 TRIP_LIMIT    = 0.70      # of VDD, greatest write trip point
@@ -191,14 +190,6 @@ class MarginFigures:
         return worst({name: abs(self.trip[name] - self.dc_trip[name]) for name in INPUTS})
 
 
-def clean(folder):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
-
-
 def margin_figures(job):
     """Transient trip points and flip figures of the four stack inputs at one point, and their DC trip points."""
     where = f"keeper {job.width_um:g} um at {job.corner.name}"
@@ -272,19 +263,3 @@ def rail_figures(job):
             raise MeasurementError(f"{where}: {name} is {time_ps:g} ps")
         rows.append(RailFigure(figure, job.label, job.corner, loads[true_load], loads[false_load], time_ps))
     return rows
-
-
-# ---------------------------------------------------------------- runs
-def run_pool(function, jobs, processes):
-    """function(job) of every job, in job order, on a pool of processes; the first error stops the rest."""
-    results = [None] * len(jobs)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=processes) as pool:
-        futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                results[futures[future]] = future.result()
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return results

@@ -10,13 +10,14 @@ from pathlib import Path
 from hedgedrail.characterise import spice
 from hedgedrail.characterise.corners import read_corners
 from hedgedrail.characterise.errors import CharacteriseError
+from hedgedrail.characterise.pool import processes
 from hedgedrail.files import write_whole
 from hedgedrail.command import command_main
 
 from . import report, strike
 from .cases import CASES, CELL_CASES
 from .layout import polarities
-from .study import processes, run_cell
+from .study import run_cell
 
 LIMITS    = "signoff/hdr_hv.limits.toml"
 TABLE     = "seu.csv"

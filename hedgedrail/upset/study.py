@@ -1,14 +1,13 @@
 # ---------------------------------------------------------------------------
 # hedgedrail/upset/study.py  --  critical charges of every struck node of a cell
 # ---------------------------------------------------------------------------
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 from hedgedrail.catalogue import CELLS, SUPPLIES
 from hedgedrail.characterise.errors import CharacteriseError
 from hedgedrail.characterise.netlist import read_netlist
-from hedgedrail.sizing.study import clean, run_pool
+from hedgedrail.characterise.pool import clean, processes, run_pool
 
 from . import strike
 from .cases import CASES
@@ -29,10 +28,6 @@ class NodeResult:
     step_ps: float
     runs: int
     fallbacks: int             # runs that needed a fallback solver setting
-
-
-def processes():
-    return len(os.sched_getaffinity(0))
 
 
 def struck_nodes(netlist, cell):

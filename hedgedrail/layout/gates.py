@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# hedgedrail/gates.py  --  flexcell generators of the logic gates
+# hedgedrail/layout/gates.py  --  flexcell generators of the logic gates
 # ---------------------------------------------------------------------------
 from .columns import ColumnsCell
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# hedgedrail/celements.py  --  flexcell generators of the C-elements
+# hedgedrail/layout/celements.py  --  flexcell generators of the C-elements
 # ---------------------------------------------------------------------------
 from types import SimpleNamespace
 

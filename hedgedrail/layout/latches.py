@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# hedgedrail/latches.py  --  flexcell generators of the RS latches
+# hedgedrail/layout/latches.py  --  flexcell generators of the RS latches
 # ---------------------------------------------------------------------------
 from .columns import ColumnsCell
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# hedgedrail/cells.py  --  layout generation of every library cell
+# hedgedrail/layout/cells.py  --  layout generation of every library cell
 # ---------------------------------------------------------------------------
 import argparse
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import template
-from .catalogue import CELLS
+from ..catalogue import CELLS
 
 # ---------------------------------------------------------------- GDS layers
 METAL1 = (8, 0)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# hedgedrail/template.py  --  leaf template of the HV library
+# hedgedrail/layout/template.py  --  leaf template of the HV library
 # ---------------------------------------------------------------------------
 from c4m.flexcell import factory as flexcell_factory
 from c4m.pdk.ihpsg13g2 import cktfab, layoutfab, tech

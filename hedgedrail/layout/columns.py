@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# hedgedrail/columns.py  --  shared flexcell column helpers of the generators
+# hedgedrail/layout/columns.py  --  shared flexcell column helpers of the generators
 # ---------------------------------------------------------------------------
 from c4m.flexcell.activecolumnscell import ActiveColumnsCell, NSDT, PSDT
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# hedgedrail/stretch.py  --  klayout.db stretch of a layout across one gate
+# hedgedrail/layout/stretch.py  --  klayout.db stretch of a layout across one gate
 # ---------------------------------------------------------------------------
 import klayout.db as kdb
 

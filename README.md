@@ -134,7 +134,7 @@ The folders of the repository and their content are listed below.
 
 | Folder               | Content                                             |
 |----------------------|-----------------------------------------------------|
-| hedgedrail/          | Python package: template, generators, views, characteriser, sizing study, upset study, controller synthesis, routing trial netlist and GDS |
+| hedgedrail/          | Python package: layout (template, generators, cell writer), views, characteriser with its process pool, sizing study, upset study, controller synthesis, routing trial netlist and GDS |
 | flow/                | OpenROAD script of the routing trial                |
 | cells/               | schematics                                          |
 | benches/             | ngspice decks of the project's own benches          |
