@@ -183,7 +183,7 @@ exists.
 
 The change of C1 adds eight devices to hdr_cdr_1, so the changed plan was
 read once more against the statement of work alone, and schematics with
-assumed sizes were simulated. The findings are given below. A figure in this
+assumed sizes were run in ngspice. The findings are given below. A figure in this
 table that names no run or report comes from those schematic runs, which are
 not in this repository.
 
@@ -254,13 +254,12 @@ not in this repository.
 Building hdr_rep_1 and hdr_rsnor_1 as the plan gave them (one inverter per
 output) showed the failing case D1 on their schematics. The change to two
 inverters per output was then given, with the statement of work and the plan
-alone, to one fresh reviewer, who simulated schematics of both versions with
-assumed sizes. The reviewer reproduced the figures of D1 within 15 % and
-found no both-high time with the change at 1 and 21 fF in 270 runs over the
-five sections at 3.0, 3.3 and 3.6 V, -40, 25 and 125 C and three input slews.
-The other findings are D2 to D4. Their figures come from the reviewer's
-runs, which are not in this repository, except where the last column names a
-run.
+alone, to a fresh review. Its schematic runs of both versions, with assumed
+sizes, reproduced the figures of D1 within 15 % and showed no both-high time
+with the change at 1 and 21 fF in 270 runs over the five sections at 3.0, 3.3
+and 3.6 V, -40, 25 and 125 C and three input slews. The other findings are D2
+to D4. Their figures come from the review's runs, which are not in this
+repository, except where the last column names a run.
 
 .. list-table::
    :header-rows: 1
@@ -289,8 +288,8 @@ run.
        rails are high for 23 to 189 ps on every rising edge, and the stdRS
        covers read both rails.
      - medium
-     - Convert with hdr_rsnor_1 (S the input, R its inverse), which the
-       reviewer found free of both-high time in 80 runs, or have the cover
+     - Convert with hdr_rsnor_1 (S the input, R its inverse), which showed
+       no both-high time in 80 of the review's runs, or have the cover
        checker treat both rails high as reachable and show that no latch is
        set or reset by it.
      - Not built yet (block of the demonstrator, pending row with this

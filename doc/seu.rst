@@ -47,7 +47,11 @@ clean      neither
 
 Three figures are searched per node, each by 14 bisection steps between 0 and
 500 fC, so each is given to 0.03 fC. The runs are shared between the three
-searches.
+searches. All runs of one node are served by one interactive ngspice process,
+which loads the models and the cell once and takes each new charge with an
+alter of the pulse source. tests/test_spice_session.py shows that a strike
+late in such a session gives the same waves, sample for sample, as a session
+started for that strike alone.
 
 =================  ==========================================================
 Figure             Least charge that gives

@@ -55,8 +55,9 @@ def strike_once(case, state, node, sense, charge, folder, step=strike.STEP_S):
 
 def critical(job):
     case, state, node, sense, step, folder = job
-    search = ChargeSearch(lambda charge: strike_once(case, state, node, sense, charge, folder, step))
-    return search.least(lambda outcome: outcome.upset)
+    with strike.Striker(deck_of(CASES[case].cell, step), CASES[case], state_of(case, state), node, sense,
+                        folder) as striker:
+        return ChargeSearch(striker.strike).least(lambda outcome: outcome.upset)
 
 
 # ---------------------------------------------------------------- strike sense
@@ -156,29 +157,30 @@ def test_state_not_reached_fails(tmp_path):
 
 
 def test_pulse_scale_is_checked(tmp_path, monkeypatch):
-    text = strike.deck_text
+    shape = strike.pulse
 
-    def doubled(*arguments, **keywords):
-        deck = text(*arguments, **keywords)
-        line = next(line for line in deck.splitlines() if line.startswith("iinj"))
-        peak = line.split()[4]
-        return deck.replace(line, line.replace(f" {peak} ", f" {2 * float(peak):.9g} ", 1))
+    def doubled(charge, at):
+        return shape(2 * charge, at)
 
-    monkeypatch.setattr(strike, "deck_text", doubled)
+    monkeypatch.setattr(strike, "pulse", doubled)
     with pytest.raises(MeasurementError, match="integrates"):
         strike_once("sr_keeper", "q1", "x", "charge", 20.0, tmp_path)
 
 
+def transient(lines):
+    return any(line.startswith("tran ") for line in lines)
+
+
 def stopping(monkeypatch, failing):
     """ngspice runs that stop with a time step too small under the given solver settings."""
-    run = spice.run
+    command = spice.Session.command
 
-    def stopped(folder, stem, deck):
-        if any(strike.SOLVERS[index] in deck for index in failing):
-            raise CharacteriseError("ngspice failed (exit 1, 'doAnalyses: TRAN:  Timestep too small; time = 1e-9')")
-        return run(folder, stem, deck)
+    def stopped(session, lines):
+        if transient(lines) and any(strike.SOLVERS[index].lstrip(".") in lines for index in failing):
+            raise CharacteriseError("ngspice failed ('doAnalyses: TRAN:  Timestep too small; time = 1e-9')")
+        return command(session, lines)
 
-    monkeypatch.setattr(strike.spice, "run", stopped)
+    monkeypatch.setattr(spice.Session, "command", stopped)
 
 
 def test_stopped_run_falls_back(tmp_path, monkeypatch):
@@ -195,12 +197,15 @@ def test_stopped_on_every_setting_fails(tmp_path, monkeypatch):
 
 def test_other_failure_is_not_retried(tmp_path, monkeypatch):
     calls = []
+    command = spice.Session.command
 
-    def broken(folder, stem, deck):
-        calls.append(deck)
-        raise CharacteriseError("ngspice failed (exit 1, 'Error on line 9')")
+    def broken(session, lines):
+        if not transient(lines):
+            return command(session, lines)
+        calls.append(lines)
+        raise CharacteriseError("ngspice failed ('Error on line 9')")
 
-    monkeypatch.setattr(strike.spice, "run", broken)
+    monkeypatch.setattr(spice.Session, "command", broken)
     with pytest.raises(CharacteriseError, match="line 9"):
         strike_once("sr_keeper", "q1", "x", "charge", 20.0, tmp_path)
     assert len(calls) == 1

@@ -2,9 +2,12 @@
 # hedgedrail/characterise/spice.py  --  ngspice decks and runs
 # ---------------------------------------------------------------------------
 import math
+import os
 import re
+import selectors
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -80,11 +83,99 @@ def run(folder, stem, deck):
     except subprocess.TimeoutExpired:
         raise CharacteriseError(f"ngspice ran past {TIMEOUT_S} s; see {log}") from None
     text = log.read_text(errors="replace")
-    said = FAILURE.search(text)
+    said = failure(text)
     if done.returncode != 0 or said:
         raise CharacteriseError(f"ngspice failed (exit {done.returncode}"
-                                + (f", '{said[0].strip()[:80]}'" if said else "") + f"); see {log}")
+                                + (f", '{said}'" if said else "") + f"); see {log}")
     return text
+
+
+def failure(text):
+    """The first line of an ngspice log that tells of a failed run, or None."""
+    said = FAILURE.search(text)
+    return said[0].strip()[:80] if said else None
+
+
+class Session:
+    """One interactive ngspice process that loads a circuit once and serves many runs of it."""
+
+    MARKER = "@@hedgedrail end of batch@@"
+
+    def __init__(self, folder, stem, circuit):
+        if shutil.which("ngspice") is None:
+            raise CharacteriseError("ngspice is not on PATH")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        (self.folder / f"{stem}.sp").write_text(circuit if circuit.endswith("\n") else circuit + "\n")
+        self.log = self.folder / f"{stem}.log"
+        self.log.write_text("")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{stem}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.pending = b""
+        try:
+            self.command([])
+        except BaseException:
+            self.close()
+            raise
+
+    def command(self, lines):
+        """Output of the command lines; an error when ngspice reports a failure, ends or runs past TIMEOUT_S."""
+        text = "".join(f"{line}\n" for line in lines) + f"echo {self.MARKER}\n"
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise CharacteriseError(f"ngspice ended before its commands; see {self.log}") from None
+        output = self._answer()
+        with self.log.open("a") as out:
+            out.write(output)
+        said = failure(output)
+        if said:
+            raise CharacteriseError(f"ngspice failed ('{said}'); see {self.log}")
+        return output
+
+    def _answer(self):
+        """Output up to the marker line, read as it comes."""
+        deadline = time.monotonic() + TIMEOUT_S
+        marker = f"\n{self.MARKER}\n".encode()
+        selector = selectors.DefaultSelector()
+        selector.register(self.process.stdout, selectors.EVENT_READ)
+        try:
+            while marker not in b"\n" + self.pending:
+                left = deadline - time.monotonic()
+                if left <= 0 or not selector.select(left):
+                    raise CharacteriseError(f"ngspice ran past {TIMEOUT_S} s; see {self.log}")
+                chunk = os.read(self.process.stdout.fileno(), 65536)
+                if not chunk:
+                    with self.log.open("a") as out:
+                        out.write(self.pending.decode(errors="replace"))
+                    raise CharacteriseError(f"ngspice ended (exit {self.process.wait()}); see {self.log}")
+                self.pending += chunk
+        finally:
+            selector.close()
+        output, self.pending = (b"\n" + self.pending).split(marker, 1)
+        return output[1:].decode(errors="replace") + "\n"
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            try:
+                self.process.wait(timeout=10)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.process.stdout.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
 
 
 def read_table(path, columns, until=None):

@@ -105,33 +105,44 @@ def direction(polarity, level):
 
 
 # ---------------------------------------------------------------- deck
-def deck_text(deck, case, state, nodes, strike=None, solver=0):
-    """The deck of one run; strike is (node, sense, charge in fC) or None for the settling run."""
+def pulse(charge, at):
+    """EXP parameters of a strike of charge fC at time at; both delays are at."""
+    peak = charge * 1e-15 / (FALL_S - RISE_S)
+    return f"0 {peak:.9g} {at:.9g} {RISE_S:.6g} {at:.9g} {FALL_S:.6g}"
+
+
+def circuit_lines(deck, case, state, strike=None):
+    """The circuit of one state; strike is (node, sense, charge in fC) or None for the settling run."""
     cell = CELLS[deck.cell]
-    end = end_time(state)
-    at = strike_time(state)
     title = f"* {deck.cell} {case.name} {state.name}"
     lines = [title + (f", {strike[1]} of {strike[0]} with {strike[2]:.6g} fC" if strike else ", no strike"),
-             *deck.prelude, SOLVERS[solver],
+             *deck.prelude, SOLVERS[0],
              f"vvdd vdd 0 {deck.vdd:.9g}", "vvss vss 0 0",
              *input_sources(deck.cell, state, deck.vdd),
              f"xdut {' '.join(spice.node(port) for port in cell.ports)} {deck.cell}"]
     lines += [f"c{spice.node(pin)} {spice.node(pin)} 0 {LOAD_F:.6g}" for pin in cell.outputs]
-
-    vectors = [probe(node, deck.cell) for node in nodes]
     if strike:
         node, sense, charge = strike
         target = probe(node, deck.cell)[2:-1]
-        peak = charge * 1e-15 / (FALL_S - RISE_S)
         ends = f"{target} 0" if sense == DISCHARGE else f"0 {target}"
-        lines.append(f"iinj {ends} exp(0 {peak:.9g} {at:.9g} {RISE_S:.6g} {at:.9g} {FALL_S:.6g})")
-        vectors.append("@iinj[current]")
+        lines.append(f"iinj {ends} exp({pulse(charge, strike_time(state))})")
+    return lines
 
-    lines += [".control", f"save {' '.join(vectors)}",
-              f"tran 1p {end:.9g} 0 {deck.step:.6g}"]
-    if strike:
+
+def run_lines(deck, state, nodes, struck):
+    """Control lines of one run that writes the waves of nodes, and with struck the injected charge."""
+    vectors = [probe(node, deck.cell) for node in nodes] + (["@iinj[current]"] if struck else [])
+    at, end = strike_time(state), end_time(state)
+    lines = [f"save {' '.join(vectors)}", f"tran 1p {end:.9g} 0 {deck.step:.6g}"]
+    if struck:
         lines.append(f"meas tran qinj integ @iinj[current] from={at:.9g} to={end:.9g}")
-    lines += ["set wr_singlescale", f"wrdata strike.txt {' '.join(vectors)}", ".endc", ".end"]
+    return lines + ["set wr_singlescale", f"wrdata strike.txt {' '.join(vectors)}"]
+
+
+def deck_text(deck, case, state, nodes, strike=None):
+    """The batch deck of one run."""
+    lines = [*circuit_lines(deck, case, state, strike),
+             ".control", *run_lines(deck, state, nodes, bool(strike)), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -151,23 +162,66 @@ def settle(deck, case, state, nodes, folder):
     return volts
 
 
-def strike(deck, case, state, node, sense, charge, folder):
-    """Outcome of one strike of charge fC on node."""
-    watched = list(dict.fromkeys([*state.levels, *case.outputs]))
-    for solver in range(len(SOLVERS)):
-        try:
-            log = spice.run(folder, "strike", deck_text(deck, case, state, watched, (node, sense, charge), solver))
-            break
-        except CharacteriseError as error:
-            if STOPPED not in str(error).lower() or solver == len(SOLVERS) - 1:
-                raise
-    measured = spice.printed(log, ["qinj"], f"{folder}")["qinj"] * 1e15
-    if abs(measured - charge) > CHARGE_TOL * charge:
-        raise MeasurementError(f"{folder}: ngspice integrates {measured:.6g} fC for a strike of {charge:.6g} fC")
+class Striker:
+    """Strikes of one node in one held state, served by one ngspice session.
 
-    data = spice.read_table(Path(folder) / "strike.txt", 2 + len(watched), until=end_time(state))
-    outcome = judge(data, watched, state, case.outputs, strike_time(state), deck.vdd, charge, measured)
-    return dataclasses.replace(outcome, solver=solver)
+    The session starts with the first strike's charge in its circuit. Every
+    strike then sets the solver and the pulse again, so each run is the one a
+    fresh deck of that charge would give.
+    """
+
+    def __init__(self, deck, case, state, node, sense, folder):
+        self.deck, self.case, self.state = deck, case, state
+        self.node, self.sense = node, sense
+        self.folder = Path(folder)
+        self.watched = list(dict.fromkeys([*state.levels, *case.outputs]))
+        self.session = None
+
+    def _start(self, charge):
+        circuit = circuit_lines(self.deck, self.case, self.state, (self.node, self.sense, charge))
+        self.session = spice.Session(self.folder, "strike", "\n".join([*circuit, ".end"]))
+
+    def strike(self, charge):
+        """Outcome of one strike of charge fC."""
+        saves, *lines = run_lines(self.deck, self.state, self.watched, True)
+        if self.session is None:
+            self._start(charge)
+            lines.insert(0, saves)
+        alter = f"alter @iinj[exp] = [ {pulse(charge, strike_time(self.state))} ]"
+        (self.folder / "strike.txt").unlink(missing_ok=True)
+        for solver in range(len(SOLVERS)):
+            try:
+                log = self.session.command([SOLVERS[solver].lstrip("."), alter, *lines, "destroy all"])
+                break
+            except CharacteriseError as error:
+                if STOPPED not in str(error).lower() or solver == len(SOLVERS) - 1:
+                    raise
+        measured = spice.printed(log, ["qinj"], f"{self.folder}")["qinj"] * 1e15
+        if abs(measured - charge) > CHARGE_TOL * charge:
+            raise MeasurementError(f"{self.folder}: ngspice integrates {measured:.6g} fC "
+                                   f"for a strike of {charge:.6g} fC")
+
+        data = spice.read_table(self.folder / "strike.txt", 2 + len(self.watched), until=end_time(self.state))
+        outcome = judge(data, self.watched, self.state, self.case.outputs, strike_time(self.state), self.deck.vdd,
+                        charge, measured)
+        return dataclasses.replace(outcome, solver=solver)
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+
+def strike(deck, case, state, node, sense, charge, folder):
+    """Outcome of one strike of charge fC on node, in a session of its own."""
+    with Striker(deck, case, state, node, sense, folder) as striker:
+        return striker.strike(charge)
 
 
 def judge(data, watched, state, outputs, at, vdd, charge, measured):

@@ -56,10 +56,11 @@ def _search_job(job):
     case = CASES[case_name]
     state = _state(case, state_name)
     clean(folder)
-    search = ChargeSearch(lambda charge: strike.strike(deck, case, state, node, sense, charge, folder))
-    qcrit = search.least(lambda outcome: outcome.upset)
-    qglitch = search.least(lambda outcome: outcome.crossed or outcome.upset)
-    qboth = search.least(lambda outcome: outcome.both_high) if case.dual_rail else None
+    with strike.Striker(deck, case, state, node, sense, folder) as striker:
+        search = ChargeSearch(striker.strike)
+        qcrit = search.least(lambda outcome: outcome.upset)
+        qglitch = search.least(lambda outcome: outcome.crossed or outcome.upset)
+        qboth = search.least(lambda outcome: outcome.both_high) if case.dual_rail else None
     return NodeResult(deck.cell, case_name, state_name, node, polarity, sense, qcrit, qglitch, qboth,
                       deck.step * 1e12, len(search.outcomes),
                       sum(outcome.solver > 0 for outcome in search.outcomes.values()))
