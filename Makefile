@@ -13,6 +13,10 @@ CELLS      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1 \
 LOGIC      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1
 TYPICAL    := typ_3p30V_25C
 
+# Count the test workers with nproc, which honours taskset; pytest's -n auto
+# counts every core of the machine once psutil is installed.
+JOBS       := $(shell nproc)
+
 # kit location, given by the machine
 ifeq ($(strip $(PDK_ROOT)),)
 ifneq ($(filter-out clean pending synth synth-files,$(or $(MAKECMDGOALS),all)),)
@@ -119,7 +123,7 @@ signoff: views row
 	TIMEFORMAT="time signoff margin: %R s"; time signoff run $(MARGIN)
 
 pytest: views
-	$(TIMED) $(PYTHON) -m pytest -q tests
+	$(TIMED) $(PYTHON) -m pytest -q -n $(JOBS) tests
 
 pending:
 	@echo "---- signoff/pending ----"

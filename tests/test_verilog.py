@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # tests/test_verilog.py  --  Verilog models and the Liberty reader
 # ---------------------------------------------------------------------------
+import os
 import re
 import shutil
 import subprocess
@@ -254,9 +255,13 @@ def test_every_model_compiles_and_reads(tmp_path):
     assert [path.stem for path in files] == sorted(CELLS)
     compile_models(tmp_path, files)
     compile_models(tmp_path, files, "-gspecify")
+
+    # Point XDG_STATE_HOME into the run folder, since yosys writes its command
+    # history there and would otherwise share one file in HOME with other runs.
+    state = {**os.environ, "XDG_STATE_HOME": str(tmp_path / "state")}
     for path in files:
         done = subprocess.run([tool("yosys"), "-q", "-p", f"read_verilog {path}"],
-                              capture_output=True, text=True, timeout=120)
+                              capture_output=True, text=True, timeout=120, env=state)
         assert done.returncode == 0, done.stderr
 
 
