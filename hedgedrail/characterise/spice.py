@@ -110,8 +110,11 @@ class Session:
         (self.folder / f"{stem}.sp").write_text(circuit if circuit.endswith("\n") else circuit + "\n")
         self.log = self.folder / f"{stem}.log"
         self.log.write_text("")
+        # An interactive ngspice keeps a command history in HOME, so each
+        # session gets its run folder as HOME to keep parallel runs apart.
         self.process = subprocess.Popen(["ngspice", "-p", f"{stem}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        env={**os.environ, "HOME": str(self.folder.resolve())})
         self.pending = b""
         try:
             self.command([])
