@@ -74,6 +74,20 @@ _REP_ARCS = (
     Arc("A_F", "rise", "Q_F", "positive_unate", {"A_T": 0}, start=1),
 )
 
+# ---------------------------------------------------------------- combinational cells
+def _combinational(name, inputs, function):
+    """A single-output cell whose output follows every input with the same sense."""
+    return Cell(
+        name=name, ports=inputs + ("Y",) + SUPPLIES,
+        inputs=inputs, outputs=("Y",), function={"Y": function},
+        arcs=tuple(Arc(pin, edge, "Y", "positive_unate", {}) for pin in inputs for edge in ("rise", "fall")),
+    )
+
+
+def _tie(name, level):
+    return Cell(name=name, ports=("Y",) + SUPPLIES, outputs=("Y",), function={"Y": level})
+
+
 CELLS = {
     "hdr_inv_1": Cell(
         name="hdr_inv_1", ports=("A", "Y") + SUPPLIES,
@@ -136,6 +150,14 @@ CELLS = {
         state_outputs={"Q_T": "IQ", "Q_F": "!IQ"},
         arcs=_REP_ARCS,
     ),
+    "hdr_and2_1": _combinational("hdr_and2_1", ("A", "B"), "A & B"),
+    "hdr_or2_1": _combinational("hdr_or2_1", ("A", "B"), "A | B"),
+    "hdr_ao21_1": _combinational("hdr_ao21_1", ("A1", "A2", "B"), "(A1 & A2) | B"),
+    "hdr_oa21_1": _combinational("hdr_oa21_1", ("A1", "A2", "B"), "(A1 | A2) & B"),
+    "hdr_buf_1": _combinational("hdr_buf_1", ("A",), "A"),
+    "hdr_buf_4": _combinational("hdr_buf_4", ("A",), "A"),
+    "hdr_tiehi_1": _tie("hdr_tiehi_1", "1"),
+    "hdr_tielo_1": _tie("hdr_tielo_1", "0"),
     "hdr_tap_1": Cell(name="hdr_tap_1", ports=SUPPLIES, kind="physical"),
     "hdr_fill_1": Cell(name="hdr_fill_1", ports=SUPPLIES, kind="physical"),
     "hdr_fill_2": Cell(name="hdr_fill_2", ports=SUPPLIES, kind="physical"),

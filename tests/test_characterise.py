@@ -496,6 +496,15 @@ def test_library_has_its_header_and_cells():
     assert "capacitance : 0.00585 ;" in text
 
 
+def test_tie_cell_leakage_has_no_empty_when():
+    tie = CELLS["hdr_tiehi_1"]
+    figures = [CellFigures(tie, 11.2896, PinResult("hdr_tiehi_1", {}, {}, [("", 1e-17)], 1e-17), [])]
+    text = library_text(TYPICAL, figures)
+    cell = text[text.index("cell (hdr_tiehi_1)"):]
+    assert 'function : "1" ;' in cell and "leakage_power ()" in cell
+    assert "when" not in cell and "timing ()" not in cell
+
+
 def test_library_with_an_unmeasured_point_is_not_written():
     figures = _fake_figures()
     figures[0].arcs[0].delay[3, 3] = math.nan

@@ -248,6 +248,13 @@ def compile_models(tmp_path, files, *options):
     assert "warning" not in done.stderr.lower(), done.stderr
 
 
+@pytest.mark.parametrize("cell, level", [("hdr_tiehi_1", "1"), ("hdr_tielo_1", "0")])
+def test_tie_cell_has_no_specify(tmp_path, cell, level):
+    text = model(tmp_path, cell=cell)
+    assert f"assign Y = 1'b{level};" in text
+    assert "specify" not in text
+
+
 def test_every_model_compiles_and_reads(tmp_path):
     done = run(LIB, tmp_path / "verilog")
     assert done.returncode == 0, done.stderr

@@ -204,7 +204,8 @@ def _logic_cell(out, figures):
     out.attribute("cell_leakage_power", number(pins.cell_leakage / LEAKAGE))
     for when, watts in pins.leakage:
         out.open("leakage_power ()")
-        out.attribute("when", when, quoted=True)
+        if when:
+            out.attribute("when", when, quoted=True)
         out.attribute("value", number(watts / LEAKAGE))
         out.attribute("related_pg_pin", "VDD")
         out.close()

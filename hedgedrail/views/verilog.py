@@ -211,7 +211,10 @@ def model_text(cell, library):
             lines += statetable_body(cell)
         else:
             raise ModelError(f"the catalogue kind {cell.kind} is not written")
-        lines += [""] + specify_lines(cell, library) + ["endmodule"]
+        # A tie cell has no arc, so no specify block.
+        if cell.arcs:
+            lines += [""] + specify_lines(cell, library)
+        lines.append("endmodule")
 
     lines += ["`endcelldefine", ""]
     return "\n".join(lines)

@@ -470,4 +470,432 @@ library (views_typ) {
       }
     }
   }
+
+  cell (hdr_and2_1) {
+    area : 22.5792;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A & B";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.100, 0.130, 0.160, 0.190, 0.220", \
+                 "0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.160, 0.190, 0.220, 0.250, 0.280", \
+                 "0.180, 0.210, 0.240, 0.270, 0.300", \
+                 "0.200, 0.230, 0.260, 0.290, 0.320");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.180, 0.210, 0.240, 0.270, 0.300", \
+                 "0.200, 0.230, 0.260, 0.290, 0.320", \
+                 "0.220, 0.250, 0.280, 0.310, 0.340");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.110, 0.140, 0.170, 0.200, 0.230", \
+                 "0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270");
+        }
+      }
+    }
+  }
+
+  cell (hdr_or2_1) {
+    area : 22.5792;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A | B";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.100, 0.130, 0.160, 0.190, 0.220", \
+                 "0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.160, 0.190, 0.220, 0.250, 0.280", \
+                 "0.180, 0.210, 0.240, 0.270, 0.300", \
+                 "0.200, 0.230, 0.260, 0.290, 0.320");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.180, 0.210, 0.240, 0.270, 0.300", \
+                 "0.200, 0.230, 0.260, 0.290, 0.320", \
+                 "0.220, 0.250, 0.280, 0.310, 0.340");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.110, 0.140, 0.170, 0.200, 0.230", \
+                 "0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270");
+        }
+      }
+    }
+  }
+
+  cell (hdr_ao21_1) {
+    area : 22.5792;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (A1) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (A2) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (Y) {
+      direction : output;
+      function : "(A1 & A2) | B";
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.100, 0.130, 0.160, 0.190, 0.220", \
+                 "0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260");
+        }
+      }
+      timing () {
+        related_pin : "A2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.160, 0.190, 0.220, 0.250, 0.280", \
+                 "0.180, 0.210, 0.240, 0.270, 0.300", \
+                 "0.200, 0.230, 0.260, 0.290, 0.320");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.180, 0.210, 0.240, 0.270, 0.300", \
+                 "0.200, 0.230, 0.260, 0.290, 0.320", \
+                 "0.220, 0.250, 0.280, 0.310, 0.340");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.110, 0.140, 0.170, 0.200, 0.230", \
+                 "0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280", \
+                 "0.180, 0.210, 0.240, 0.270, 0.300");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330", \
+                 "0.230, 0.260, 0.290, 0.320, 0.350");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280");
+        }
+      }
+    }
+  }
+
+  cell (hdr_oa21_1) {
+    area : 22.5792;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (A1) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (A2) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (Y) {
+      direction : output;
+      function : "(A1 | A2) & B";
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.100, 0.130, 0.160, 0.190, 0.220", \
+                 "0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260");
+        }
+      }
+      timing () {
+        related_pin : "A2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.160, 0.190, 0.220, 0.250, 0.280", \
+                 "0.180, 0.210, 0.240, 0.270, 0.300", \
+                 "0.200, 0.230, 0.260, 0.290, 0.320");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.180, 0.210, 0.240, 0.270, 0.300", \
+                 "0.200, 0.230, 0.260, 0.290, 0.320", \
+                 "0.220, 0.250, 0.280, 0.310, 0.340");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.110, 0.140, 0.170, 0.200, 0.230", \
+                 "0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280", \
+                 "0.180, 0.210, 0.240, 0.270, 0.300");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330", \
+                 "0.230, 0.260, 0.290, 0.320, 0.350");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280");
+        }
+      }
+    }
+  }
+
+  cell (hdr_buf_1) {
+    area : 22.5792;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.100, 0.130, 0.160, 0.190, 0.220", \
+                 "0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260");
+        }
+      }
+    }
+  }
+
+  cell (hdr_buf_4) {
+    area : 22.5792;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x5) {
+          values ("0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.170, 0.200, 0.230, 0.260, 0.290", \
+                 "0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.100, 0.130, 0.160, 0.190, 0.220", \
+                 "0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260");
+        }
+      }
+    }
+  }
+
+  cell (hdr_tiehi_1) {
+    area : 11.2896;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (Y) {
+      direction : output;
+      function : "1";
+    }
+  }
+
+  cell (hdr_tielo_1) {
+    area : 11.2896;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (Y) {
+      direction : output;
+      function : "0";
+    }
+  }
 }
