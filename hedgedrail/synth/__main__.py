@@ -9,7 +9,8 @@ from hedgedrail.command import command_main
 from hedgedrail.files import write_whole
 
 from . import covers as cover_module
-from . import netlist, stg
+from . import icarus, netlist, stg
+from . import trace as trace_module
 from .checks import analyse
 from .graph import read_state_graph
 from .model import SynthError, StateGraph, cover_text
@@ -127,6 +128,51 @@ def netlists(arguments):
               f"forks {' '.join(map(str, netlist.forks(plain))) or 'none'}, f(C) = {netlist.fork_measure(plain)}")
 
 
+# ---------------------------------------------------------------- Icarus runs
+def _analysis_of(path):
+    graph = read_state_graph(path)
+    analysis = analyse(graph)
+    if not analysis.ok:
+        raise SynthError(f"{path}: the state graph fails its checks; run the check command")
+    return analysis
+
+
+def simulate(arguments):
+    """Compile the testbench once, run it per seed and for the directed run, and judge every trace."""
+    analysis = _analysis_of(arguments.graph)
+    planned = icarus.runs(arguments.seeds, not arguments.no_directed)
+    if not planned:
+        raise SynthError("no run asked for: give seeds or leave the directed run in")
+    program = icarus.compile_bench(arguments.testbench, arguments.netlist, arguments.models, arguments.out)
+    print(f"{program}: compiled with the models of {arguments.models}")
+
+    failed = 0
+    for run in planned:
+        outcome = icarus.simulate_one(program, run, arguments.out, analysis)
+        verdict = outcome.verdict
+        if verdict is None:
+            failed += 1
+            print(f"{run.label:10s} fail  {outcome.failure}")
+            continue
+        print(f"{run.label:10s} pass  {verdict.cycles} cycles, {verdict.events} events, "
+              f"{verdict.homes} returns to {analysis.graph.marking}, last event at {verdict.last_time} ps")
+        if run.order:
+            print(f"{'':10s}       order {' '.join(verdict.sequences[0])}")
+    if failed:
+        raise SynthError(f"{failed} of {len(planned)} Icarus runs fail")
+    print(f"simulate: pass, {len(planned)} runs")
+
+
+def judge(arguments):
+    analysis = _analysis_of(arguments.graph)
+    found = trace_module.read_trace(arguments.trace, trace_module.pairs_of(analysis))
+    verdict = trace_module.judge(found, analysis, trace_module.PAPER_ORDER if arguments.directed else None)
+    print(f"{arguments.trace}: pass, {verdict.cycles} cycles, {verdict.events} events, "
+          f"{verdict.homes} returns to {analysis.graph.marking}")
+    for number, sequence in enumerate(verdict.sequences, 1):
+        print(f"  cycle {number:3d}  {' '.join(sequence)}")
+
+
 # ---------------------------------------------------------------- command line
 def parse(argv):
     parser = argparse.ArgumentParser(prog=PROGRAM)
@@ -148,10 +194,25 @@ def parse(argv):
     command.add_argument("graph")
     command.add_argument("--covers", required=True)
     command.add_argument("--out", required=True)
+
+    command = commands.add_parser("simulate", help="run the stdRS netlist in Icarus and judge each trace")
+    command.add_argument("--graph", default="tests/cases/pipeline_stage.sg")
+    command.add_argument("--netlist", default="build/synth/pipeline_stage_stdrs.v")
+    command.add_argument("--models", default="verilog", help="folder of the cell models, one CELL.v each")
+    command.add_argument("--testbench", default="sim/pipeline_stage_tb.v")
+    command.add_argument("--seeds", type=int, nargs="*", default=list(icarus.SEEDS))
+    command.add_argument("--no-directed", action="store_true", help="leave out the directed run")
+    command.add_argument("--out", default="build/icarus")
+
+    command = commands.add_parser("judge", help="judge one Icarus trace against the state graph")
+    command.add_argument("trace")
+    command.add_argument("--graph", default="tests/cases/pipeline_stage.sg")
+    command.add_argument("--directed", action="store_true", help="also require the paper's order in every cycle")
     return parser.parse_args(argv)
 
 
-COMMANDS = {"check": check, "expand": expand, "covers": derive, "netlists": netlists}
+COMMANDS = {"check": check, "expand": expand, "covers": derive, "netlists": netlists, "simulate": simulate,
+            "judge": judge}
 
 
 def main(argv=None):
