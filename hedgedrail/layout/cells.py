@@ -23,6 +23,10 @@ def _generators(factory):
     """Cell name -> (flexcell cell, flexcell net -> port name)."""
     return {
         "hdr_inv_1": (lambda: _columns_cell(factory, "inv", "gates", "Inverter"), {}),
+        "hdr_and2_1": (lambda: _columns_cell(factory, "and2", "gates", "And2"), {}),
+        "hdr_or2_1": (lambda: _columns_cell(factory, "or2", "gates", "Or2"), {}),
+        "hdr_ao21_1": (lambda: _columns_cell(factory, "ao21", "gates", "AndOr21"), {}),
+        "hdr_oa21_1": (lambda: _columns_cell(factory, "oa21", "gates", "OrAnd21"), {}),
         "hdr_tap_1": (lambda: factory.fill(well_tie=True), {}),
         "hdr_fill_1": (lambda: factory.fill(width=1), {}),
         "hdr_fill_2": (lambda: factory.fill(width=2), {}),
