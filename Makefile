@@ -8,9 +8,10 @@ PYTHON     := $(VENV)/bin/python
 CONFIG     := signoff/hdr_hv.toml
 MARGIN     := signoff/hdr_hv_margin.toml
 
-CELLS      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1 \
-              hdr_tap_1 hdr_fill_1 hdr_fill_2 hdr_fill_4
-LOGIC      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1
+LOGIC      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1 \
+              hdr_and2_1 hdr_or2_1 hdr_ao21_1 hdr_oa21_1 \
+              hdr_buf_1 hdr_buf_4 hdr_tiehi_1 hdr_tielo_1
+CELLS      := $(LOGIC) hdr_tap_1 hdr_fill_1 hdr_fill_2 hdr_fill_4
 TYPICAL    := typ_3p30V_25C
 
 # Count the test workers with nproc, which honours taskset; pytest's -n auto
@@ -19,7 +20,7 @@ JOBS       := $(shell nproc)
 
 # kit location, given by the machine
 ifeq ($(strip $(PDK_ROOT)),)
-ifneq ($(filter-out clean pending synth synth-files,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out clean pending synth synth-files icarus,$(or $(MAKECMDGOALS),all)),)
 $(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
 endif
 endif
@@ -38,7 +39,7 @@ export FLOW_HOME
 TIMED = TIMEFORMAT="time $@: %R s"; time
 
 .PHONY: all setup cells lef extract lib verilog views row sizing seu-spacing seu-check seu-reports \
-        synth synth-files signoff pytest test pending clean
+        synth synth-files icarus signoff pytest test pending clean
 
 all: signoff
 
@@ -112,6 +113,14 @@ synth: setup
 	  $(SYNTH) check $(GRAPH).sg && \
 	  $(SYNTH) netlists $(GRAPH).sg --covers $(GRAPH).covers --out build/synth; }
 
+# runs the stdRS netlist in Icarus with the cell models, fixed seeds and the
+# directed run, each trace judged against the state graph
+ICARUS_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12
+
+icarus: synth
+	$(TIMED) $(SYNTH) simulate --netlist build/synth/pipeline_stage_stdrs.v --models verilog \
+	  --seeds $(ICARUS_SEEDS) --out build/icarus
+
 # rewrites the committed state graph and covers from the signal transition graph
 synth-files: setup
 	$(SYNTH) expand $(GRAPH).g --out $(GRAPH).sg
@@ -129,7 +138,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: views row synth pytest pending
+test: views row synth icarus pytest pending
 	TIMEFORMAT="time signoff: %R s"; time signoff run $(CONFIG)
 	$(PYTHON) -m hedgedrail.upset compare --run $(SIGNOFF_RUN) --reports reports
 	TIMEFORMAT="time signoff margin: %R s"; time signoff run $(MARGIN)

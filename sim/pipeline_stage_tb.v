@@ -45,6 +45,12 @@ module pipeline_stage_tb;
   pair_probe #("csc0") csc0_probe (controller.csc0_T, controller.csc0_F);
   pair_probe #("csc1") csc1_probe (controller.csc1_T, controller.csc1_F);
 
+  // S and R of each latch high together, an input its models call illegal
+  latch_probe #("Ro")   ro_latch_probe   (controller.Ro_latch.S, controller.Ro_latch.R);
+  latch_probe #("Ao")   ao_latch_probe   (controller.Ao_latch.S, controller.Ao_latch.R);
+  latch_probe #("csc0") csc0_latch_probe (controller.csc0_latch.S, controller.csc0_latch.R);
+  latch_probe #("csc1") csc1_latch_probe (controller.csc1_latch.S, controller.csc1_latch.R);
+
   // ---------------------------------------------------------------- run set-up
   integer seed, left_seed, right_seed;
   reg     directed;
@@ -177,5 +183,30 @@ module pair_probe (T, F);
       started = 1'b1;
       seen    = {T, F};
       $fdisplay(pipeline_stage_tb.trace, "%0t %0s %b %b", $realtime, NAME, T, F);
+    end
+endmodule
+
+
+// ---------------------------------------------------------------- latch probe
+// One trace line when S and R of a latch stop being high together, with the
+// time in ps and the length of the overlap in ps. The latch model turns the
+// overlap into X only when it outlasts the model's path delay, so the pairs
+// alone do not show it.
+module latch_probe (S, R);
+  parameter NAME = "";
+  input S, R;
+
+  reg      both = 1'b0;
+  realtime start;
+
+  always @(S or R)
+    if (pipeline_stage_tb.tracing) begin
+      if (S === 1'b1 && R === 1'b1 && !both) begin
+        both  = 1'b1;
+        start = $realtime;
+      end else if (both && !(S === 1'b1 && R === 1'b1)) begin
+        both = 1'b0;
+        $fdisplay(pipeline_stage_tb.trace, "%0t overlap %0s %0t", $realtime, NAME, $realtime - start);
+      end
     end
 endmodule

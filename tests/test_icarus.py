@@ -26,7 +26,7 @@ def analysis():
 
 
 def judged(analysis, path, order=None):
-    return trace.judge(trace.read_trace(path, trace.pairs_of(analysis)), analysis, order)
+    return trace.judge(trace.read_trace(path, trace.pairs_of(analysis), trace.latches_of(analysis)), analysis, order)
 
 
 def variant(tmp_path, *changes):
@@ -70,6 +70,35 @@ def test_overlapping_cycles_are_counted(analysis, tmp_path):
     verdict = judged(analysis, path)
     assert (verdict.cycles, verdict.events, verdict.homes) == (2, 24, 1)
     assert verdict.sequences[0][-4:] == ("Ai-", "Ri+", "csc1+", "csc0+")
+
+
+# ---------------------------------------------------------------- latch overlaps
+def test_overlap_lines_are_kept(analysis, tmp_path):
+    path = variant(tmp_path, ("12500 Ro 0 0", ["12400 overlap csc1 120", "12500 Ro 0 0"]),
+                   ("12700 Ro 1 0", ["12700 Ro 1 0", "12800 overlap csc1 175"]))
+    verdict = judged(analysis, path)
+    assert verdict.overlaps == (("csc1", 120), ("csc1", 175))
+    assert verdict.cycles == 2
+
+
+@pytest.mark.parametrize("overlaps", [(("csc1", 120), ("csc1", 175)), (("csc1", 175), ("csc1", 120))])
+def test_longest_overlap_in_either_order(overlaps):
+    assert trace.overlap_text(overlaps) == "csc1 S and R high together 2x, longest 175 ps"
+
+
+def test_no_overlap_is_said(analysis):
+    assert trace.overlap_text(judged(analysis, GOOD).overlaps) == "no latch with S and R high together"
+
+
+@pytest.mark.parametrize("line, said", [
+    ("12400 overlap Ri 120", "unknown latch Ri"),
+    ("12400 overlap csc1", "unparsed line"),
+    ("12000 overlap csc1 120", "runs back"),
+])
+def test_broken_overlap_line_fails(analysis, tmp_path, line, said):
+    path = variant(tmp_path, ("12500 Ro 0 0", [line, "12500 Ro 0 0"]))
+    with pytest.raises(SynthError, match=said):
+        judged(analysis, path)
 
 
 # ---------------------------------------------------------------- broken traces

@@ -158,6 +158,7 @@ def simulate(arguments):
               f"{verdict.homes} returns to {analysis.graph.marking}, last event at {verdict.last_time} ps")
         if run.order:
             print(f"{'':10s}       order {' '.join(verdict.sequences[0])}")
+        print(f"{'':10s}       {trace_module.overlap_text(verdict.overlaps)}")
     if failed:
         raise SynthError(f"{failed} of {len(planned)} Icarus runs fail")
     print(f"simulate: pass, {len(planned)} runs")
@@ -165,10 +166,12 @@ def simulate(arguments):
 
 def judge(arguments):
     analysis = _analysis_of(arguments.graph)
-    found = trace_module.read_trace(arguments.trace, trace_module.pairs_of(analysis))
+    found = trace_module.read_trace(arguments.trace, trace_module.pairs_of(analysis),
+                                     trace_module.latches_of(analysis))
     verdict = trace_module.judge(found, analysis, trace_module.PAPER_ORDER if arguments.directed else None)
     print(f"{arguments.trace}: pass, {verdict.cycles} cycles, {verdict.events} events, "
           f"{verdict.homes} returns to {analysis.graph.marking}")
+    print(f"  {trace_module.overlap_text(verdict.overlaps)}")
     for number, sequence in enumerate(verdict.sequences, 1):
         print(f"  cycle {number:3d}  {' '.join(sequence)}")
 

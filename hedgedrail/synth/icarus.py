@@ -102,7 +102,8 @@ def simulate_one(program, run, out, analysis):
     if not trace_path.is_file():
         return Outcome(run, None, f"vvp wrote no trace {trace_path}")
     try:
-        found = trace_module.read_trace(trace_path, trace_module.pairs_of(analysis))
+        found = trace_module.read_trace(trace_path, trace_module.pairs_of(analysis),
+                                        trace_module.latches_of(analysis))
         if found.run != run.label:
             return Outcome(run, None, f"{trace_path}:1: the trace is of the run {found.run}, not {run.label}")
         return Outcome(run, trace_module.judge(found, analysis, run.order), "")

@@ -12,10 +12,11 @@ from .model import Event, SynthError
 PAPER_ORDER = tuple("Ri+ Ro+ Ao+ csc0- Ai+ csc1- Ro- Ri- Ao- Ai- csc1+ csc0+".split())
 MAX_ORDERS  = 20000       # orders tried for the changes of one time step
 
-RUN    = re.compile(r"^run (?:seed (\d+)|(directed))$")
-CHANGE = re.compile(r"^(\d+) (\S+) ([01xz]) ([01xz])$")
-END    = re.compile(r"^end (\d+) cycles$")
-ERROR  = re.compile(r"^error (.+)$")
+RUN     = re.compile(r"^run (?:seed (\d+)|(directed))$")
+CHANGE  = re.compile(r"^(\d+) (\S+) ([01xz]) ([01xz])$")
+END     = re.compile(r"^end (\d+) cycles$")
+OVERLAP = re.compile(r"^(\d+) overlap (\S+) (\d+)$")
+ERROR   = re.compile(r"^error (.+)$")
 
 HIGH, LOW, SPACER = "10", "01", "00"
 
@@ -33,6 +34,7 @@ class Trace:
     path: str
     run: str              # "seed N" or "directed"
     changes: tuple        # Change, in file order
+    overlaps: tuple       # (latch, ps) of each time its S and R were high together
     end: tuple            # (cycles, line), or None
     error: tuple          # (message, line), or None
 
@@ -44,10 +46,11 @@ class Verdict:
     homes: int            # returns to the marking
     sequences: tuple      # events of each cycle in firing order
     last_time: int        # ps
+    overlaps: tuple       # (latch, ps), as the trace gives them
 
 
 # ---------------------------------------------------------------- reader
-def read_trace(path, pairs):
+def read_trace(path, pairs, latches=()):
     """The trace file of one run; every line must parse."""
     path = Path(path)
     try:
@@ -67,7 +70,7 @@ def read_trace(path, pairs):
         raise SynthError(f"{path}:{first}: expected 'run seed N' or 'run directed', found '{text}'")
     run = "directed" if found[2] else f"seed {found[1]}"
 
-    changes, end, error = [], None, None
+    changes, overlaps, end, error = [], [], None, None
     last_time = 0
     for number, text in numbered[1:]:
         where = f"{path}:{number}"
@@ -82,6 +85,14 @@ def read_trace(path, pairs):
                 raise SynthError(f"{where}: time {time} ps runs back from {last_time} ps")
             last_time = time
             changes.append(Change(time, pair, found[3] + found[4], number))
+        elif found := OVERLAP.match(text):
+            time, latch = int(found[1]), found[2]
+            if latch not in latches:
+                raise SynthError(f"{where}: unknown latch {latch}; the latches are {' '.join(latches) or 'none'}")
+            if time < last_time:
+                raise SynthError(f"{where}: time {time} ps runs back from {last_time} ps")
+            last_time = time
+            overlaps.append((latch, int(found[3])))
         elif found := END.match(text):
             end = (int(found[1]), number)
         elif found := ERROR.match(text):
@@ -89,7 +100,7 @@ def read_trace(path, pairs):
         else:
             raise SynthError(f"{where}: unparsed line '{text}'")
 
-    return Trace(str(path), run, tuple(changes), end, error)
+    return Trace(str(path), run, tuple(changes), tuple(overlaps), end, error)
 
 
 # ---------------------------------------------------------------- judge
@@ -319,8 +330,24 @@ def judge(trace, analysis, order=None):
 
     sequences = tuple(tuple(run.fired[start:stop]) for start, stop in zip([0] + run.closed[:-1], run.closed))
     return Verdict(cycles=len(run.closed), events=len(run.fired), homes=run.homes, sequences=sequences,
-                   last_time=last.time)
+                   last_time=last.time, overlaps=trace.overlaps)
 
 
 def pairs_of(analysis):
     return analysis.signals + (RESET,)
+
+
+def latches_of(analysis):
+    """Signals of the graph that an RS latch holds."""
+    return analysis.graph.non_inputs
+
+
+def overlap_text(overlaps):
+    """Count and longest S and R overlap of each latch, as one line."""
+    if not overlaps:
+        return "no latch with S and R high together"
+    lengths = {}
+    for latch, length in overlaps:
+        lengths.setdefault(latch, []).append(length)
+    return ", ".join(f"{latch} S and R high together {len(found)}x, longest {max(found)} ps"
+                     for latch, found in lengths.items())
