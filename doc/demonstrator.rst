@@ -135,8 +135,8 @@ all 64 codes, and that with RST high no latch is set and reset together at the
 (hedgedrail/synth/netlist.py). The stdRS netlist,
 pipeline_stage_stdrs.v, has one hdr_rsnor_1 per output and internal signal,
 whose Q and QN are the signal's true and false rails, and maps each folded
-cover onto hdr_and2_1, hdr_or2_1, hdr_ao21_1 and hdr_oa21_1 (pins as the plan
-gives them; these four cells have no views yet). Its ports are both rails of
+cover onto hdr_and2_1, hdr_or2_1, hdr_ao21_1 and hdr_oa21_1 (doc/cells.rst
+Section 7). Its ports are both rails of
 Ri, Ai, RST, Ro and Ao. The complex-gate netlist, pipeline_stage_cg.v, is the
 single-rail circuit of the same graph, with one complex gate per signal for
 its next-state function and one hdr_inv_1 per signal read inverted (Ai, Ro, Ao
@@ -177,3 +177,187 @@ stdRS                  Ao_F 2, Ao_T 2, csc0_F 2,        17        10
                        RST_F 2, RST_T 4
 stdRS without RST      as above without RST_T, RST_F    10        10
 =====================  ===============================  ========  ===========
+
+5. Icarus run
+=============
+
+Icarus Verilog simulates the stdRS netlist with the cells' Verilog models and
+their specify delays, against an environment that follows the state graph.
+`python -m hedgedrail.synth simulate` compiles the testbench
+sim/pipeline_stage_tb.v with the netlist once, runs it for every seed and for
+the directed run, each in its own folder under build/icarus, and judges each
+trace. It prints one line per run and exits 0 only when every run passes.
+
+5.1 Testbench
+-------------
+
+The testbench instantiates pipeline_stage_stdrs and takes each cell from the
+models folder by its module name. It is compiled with -gspecify, because Icarus
+otherwise ignores the specify paths and every gate switches in zero time. Every
+run starts with RST high while Ri and Ai are low. RST is then released through
+the spacer, RST_T falling first.
+
+Two processes form the environment. The left one raises Ri once Ao is 0 and
+lowers it once Ao is 1. The right one raises Ai once Ro is 1 and lowers it once
+Ro is 0. Each moves its pair through the spacer, so the old rail falls, the pair
+rests at (0, 0), and the new rail rises. The parameters of the testbench are
+listed below.
+
+===========  ========  ===================================================
+Parameter    Value     Use
+===========  ========  ===================================================
+CYCLES       20        transfers of the left handshake
+RESET_TIME   10 ns     RST high from time 0
+RESET_GAP    1 ns      from the fall of RST_T to the rise of RST_F
+DELAY_MIN    0.05 ns   least environment delay and spacer
+DELAY_MAX    3 ns      greatest environment delay and spacer
+SETTLE_TIME  20 ns     time at the initial code before the end line
+TIME_LIMIT   2000 ns   simulated time at which the run stops with an error
+===========  ========  ===================================================
+
+In a random run every response delay and every spacer is drawn anew with
+$urandom between DELAY_MIN and DELAY_MAX. The plusarg +seed=N seeds the left
+handshake with 2N and the right one with 2N + 1, so each draws its own fixed
+sequence.
+
+A probe on each pair (RST, Ri, Ai, Ro, Ao, csc0 and csc1) writes one trace line
+per change of either rail, with the time in ps and both rails. Once the 20th
+transfer is complete and the controller has held the initial code for
+SETTLE_TIME, the run writes the line "end 20 cycles". A run that reaches
+TIME_LIMIT first writes an error line instead. Both limits are in simulated
+time.
+
+5.2 Judge
+---------
+
+The judge (hedgedrail/synth/trace.py) takes the graph from
+tests/cases/pipeline_stage.sg through read_state_graph and analyse, and follows
+the trace through it from the release of RST. A pair at (0, 0) is in the
+spacer, and an event is the pair's arrival at its new code word. The changes
+of one time step may be taken in any order that the graph allows. A run fails
+on any of the conditions below, with one line that names the trace line, the
+time, the event and the state.
+
+===============  ===============================================================
+Check            Failure
+===============  ===============================================================
+trace file       missing or unreadable file, an unparsed line, a time that runs
+                 back
+start            RST not high at 0 ps, Ri or Ai not low while RST is high
+release          a pair off the code of s0, 000011 of Ri Ai Ro Ao csc0 csc1,
+                 when RST_T falls
+words            (1, 1) on any pair, X or Z on any pair after the release
+spacer entry     a pair that leaves its code word when its event is not enabled
+arrival          an event that the state does not enable, a return from the
+                 spacer to the old word, a change between code words without
+                 the spacer
+end              an error line, a last state other than s0, a pair left in the
+                 spacer, no end line, a cycle count other than the testbench's
+directed order   a cycle whose events differ from the paper's order
+===============  ===============================================================
+
+A cycle closes when every event of the graph has fired once more. In the
+random runs the cycles overlap, since Ri+ of the next transfer may come before
+csc1+ and csc0+ of the present one (state s36). The judge therefore prints the
+returns to s0 beside the cycles. Its tests, in tests/test_icarus.py, run on the
+traces tests/cases/icarus_*.trace.
+
+5.3 Command and seeds
+---------------------
+
+The options of `python -m hedgedrail.synth simulate` are listed below.
+
+=============  ==================================  ============================
+Option         Default                             Use
+=============  ==================================  ============================
+--graph        tests/cases/pipeline_stage.sg       state graph of the judge
+--netlist      build/synth/pipeline_stage_stdrs.v  netlist written by make synth
+--models       verilog                             one CELL.v per cell
+--testbench    sim/pipeline_stage_tb.v             testbench
+--seeds        1 to 12                             seeds of the random runs
+--no-directed  off                                 leaves the directed run out
+--out          build/icarus                        one folder per run
+=============  ==================================  ============================
+
+Each run folder holds icarus.trace and vvp.log. A missing iverilog or vvp, a
+compile error or warning, a vvp that exits with an error or prints an error
+line, a missing trace and a trace of another run each fail. CI runs seeds 1 to
+12 and the directed run through `make icarus`. The command
+`python -m hedgedrail.synth judge TRACE [--directed]` judges one trace again.
+
+5.4 Directed run
+----------------
+
+The directed run (+directed) holds each response back until the controller
+has finished the events that come before it in the paper's order, for any gate
+delay from 0.1 to 0.5 ns. Every cycle must then run Ri+, Ro+, Ao+, csc0-, Ai+,
+csc1-, Ro-, Ri-, Ao-, Ai-, csc1+, csc0+. Its delays are listed below. Each pair
+rests 0.1 ns in the spacer.
+
+========  =====  =======  ===========================
+Response  After  Delay    Waits past
+========  =====  =======  ===========================
+Ri+       Ao-    10 ns    Ai-, csc1+, csc0+
+Ri-       Ao+    10 ns    csc0-, Ai+, csc1-, Ro-
+Ai+       Ro+    6 ns     Ao+, csc0-
+Ai-       Ro-    9 ns     Ri-, Ao-
+========  =====  =======  ===========================
+
+5.5 Limits
+----------
+
+Icarus applies a specify path delay at the output of a model, and a pulse
+shorter than that delay does not reach the output. S and R of hdr_rsnor_1 high
+together drive the latch state to X, but the X reaches Q and QN only when the
+overlap lasts longer than the latch's own path delay, 0.201 ns from R to Q. A
+shorter both-high overlap leaves no mark on the pairs. When S falls and R
+rises in the same time step, Icarus takes the shorter path delay for both
+outputs, and the pair changes between code words without the spacer, which
+the judge rejects. Icarus cannot show a both-high overlap of two rails that is
+shorter than a gate delay either, so the pairs of the slice are held to zero
+both-high time in ngspice as well.
+
+The testbench therefore also probes S and R of every latch and writes a trace
+line each time both have been high together, with the length of the overlap.
+The judge reads these lines, and ``make icarus`` prints their count and the
+longest for every run. They do not fail a run, because the plan gives no limit
+for them. They are an open finding (doc/design_review.rst Section 5, I1).
+
+The overlap occurs at the csc1 latch. Set(csc1) = Ai_F + RST_T passes through
+hdr_or2_1, while Reset(csc1) is the rail Ai_T itself. On Ai+ both pins of the
+latch are high from the rise of Ai_T until the OR2 output falls, that is for
+the OR2's fall delay from pin A (0.245 ns in the typical model) less the
+spacer of Ai. It shows as X on csc1 only when the overlap exceeds 0.201 ns,
+so only for a spacer under about 44 ps, and the random runs draw spacers of
+50 ps and more.
+
+5.6 Results
+-----------
+
+The runs of ``make icarus`` with the committed models are listed below. Every
+run closes its 20 cycles and passes. Icarus runs the same way on every
+machine, so the figures repeat in every CI run.
+
+=========  ===========  ==================  =================================
+Run        Returns to   Last event (ps)     S and R of a latch high together
+           s0
+=========  ===========  ==================  =================================
+seed 1     8            207468              csc1 once, 165 ps
+seed 2     9            205968              none
+seed 3     10           212017              none
+seed 4     8            217188              csc1 once, 195 ps
+seed 5     8            208869              none
+seed 6     9            192946              csc1 twice, longest 158 ps
+seed 7     11           207093              csc1 5 times, longest 175 ps
+seed 8     6            199424              csc1 once, 178 ps
+seed 9     8            199697              csc1 once, 173 ps
+seed 10    10           195957              csc1 6 times, longest 148 ps
+seed 11    7            194810              csc1 once, 172 ps
+seed 12    11           202671              none
+directed   20           462223              csc1 20 times, longest 145 ps
+=========  ===========  ==================  =================================
+
+The directed run keeps the paper's order, Ri+ Ro+ Ao+ csc0- Ai+ csc1- Ro- Ri-
+Ao- Ai- csc1+ csc0+, in all 20 cycles. No latch other than csc1 saw S and R
+high together. The inner net of the split cover Set(Ro) is not traced, so a
+withdrawn pulse on it would show only through the Ro pair.

@@ -85,8 +85,9 @@ not exist yet is a row of signoff/pending.
      - The cover check prints both reset results, and tests/test_synth_covers.py
        shows that with RST low the covers equal the graph's at all 64 codes,
        that with RST high no latch is set and reset together, and that RST
-       without RST_F conflicts for Ao and csc0. The Icarus runs that start with
-       RST are not built yet (pending row study:demonstrator).
+       without RST_F conflicts for Ao and csc0. Every Icarus run of
+       ``make icarus`` starts with RST high, and its judge fails a run whose
+       code at the release of RST is not that of s0.
    * - R7
      - Ri- and Ai+ are concurrent, so a fixed-order check fails a correct
        circuit under random environment delays.
@@ -94,8 +95,9 @@ not exist yet is a row of signoff/pending.
      - Random runs judged against the state graph, one directed run for the
        paper's order.
      - The state graph exists (tests/cases/pipeline_stage.sg), and a test
-       shows that the paper's order is one of its paths. The Icarus runs
-       and their judge are not built yet (pending row study:demonstrator).
+       shows that the paper's order is one of its paths. ``make icarus``
+       judges seeds 1 to 12 against the graph and the directed run against
+       the paper's order (doc/demonstrator.rst Section 5), in every CI run.
    * - R8
      - Pin strips landed 0.095 to 0.225 um off the 0.48 um Metal2 tracks.
      - medium
@@ -109,7 +111,9 @@ not exist yet is a row of signoff/pending.
      - 17 row cells in two flips give 1,156 junctions, over sign-off's 500.
      - medium
      - Every landing checks 500; a release run checks all.
-     - The ordinary run's abutment check runs in CI. No release run yet.
+     - The ordinary run's abutment check runs in CI and lays 500 of the 595
+       side-by-side junctions of the 17 row cells. No release run has passed
+       yet (pending row release:abutment).
    * - R10
      - Datasheets were written from a sign-off report that does not exist yet
        on a clean checkout.
@@ -314,3 +318,42 @@ repository, except where the last column names a run.
        The least is 49.2 fC (hdr_rep_1) and 49.6 fC (hdr_cdr_1) at the
        typical corner.
 
+5. Finding of the Icarus run
+============================
+
+The gate-level run of the stdRS controller (doc/demonstrator.rst Section 5)
+gave one case against the plan. It is kept below in the form of the tables
+above. Its figures come from ``make icarus``, whose testbench records every
+time that S and R of a latch are high together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and whether it exists
+   * - I1
+     - Set(csc1) = Ai_F + RST_T passes through hdr_or2_1, while Reset(csc1)
+       is the rail Ai_T itself. On Ai+ the csc1 latch therefore sees S and R
+       high together from the rise of Ai_T until the OR2 output falls, which
+       is the OR2's fall delay from A (245 ps typical, 339 ps slow) less the
+       spacer of Ai. In the CI run of seeds 1 to 12 and the directed run
+       (typical models, spacers of 50 ps to 3 ns) 9 of 13 runs show it, the
+       longest for 195 ps. The plan says that no bench applies S and R
+       together, and the models of hdr_rsnor_1 leave that input out.
+     - medium
+     - None in this landing. The NOR latch then holds both outputs low (the
+       spacer, finding D3) and resolves to csc1- when S falls, because R
+       stays high, so no pair shows both rails high. The Verilog model
+       turns the input into X only when it outlasts its 201 ps path delay,
+       so a spacer under about 44 ps, or the slow corner's delays, would
+       show X. The covers that the plan gives the slice (RST_F AND-ed into
+       every product of the opposite covers, Reset(csc1) included) put an
+       hdr_and2_1 in the reset path, which delays R by about the OR2's
+       delay, and must be judged by the same figure.
+     - The latch probes of sim/pipeline_stage_tb.v and the overlap line that
+       ``make icarus`` prints for every run, which exist. The finding stays
+       open as the pending row demonstrator:csc1_overlap.

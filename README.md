@@ -23,6 +23,14 @@ sizes.
 | hdr_csr_1   | single-rail C-element with weak keeper (reference)    |
 | hdr_rsnor_1 | RS latch of two NOR2, buffered outputs Q and QN       |
 | hdr_rep_1   | dual-rail repeater, gRS latch with buffered rails     |
+| hdr_and2_1  | Y = A & B                                             |
+| hdr_or2_1   | Y = A \| B                                            |
+| hdr_ao21_1  | Y = (A1 & A2) \| B                                    |
+| hdr_oa21_1  | Y = (A1 \| A2) & B                                    |
+| hdr_buf_1   | Y = A, drive 1                                        |
+| hdr_buf_4   | Y = A, drive 4                                        |
+| hdr_tiehi_1 | Y = 1 through a gate                                  |
+| hdr_tielo_1 | Y = 0 through a gate                                  |
 | hdr_tap_1   | substrate and well ties                               |
 | hdr_fill_1  | fill of one site                                      |
 | hdr_fill_2  | fill of two sites                                     |
@@ -30,6 +38,11 @@ sizes.
 
 Everything of the statement of work that is not built yet is a row of
 signoff/pending, which CI prints.
+
+The 17 row cells meet in 595 side-by-side junctions. An ordinary sign-off run
+lays 500 of them in its abutment check, so only the release run,
+`signoff run signoff/hdr_hv.toml --release`, which lays up to 5,000, checks
+every junction. CI runs the ordinary run.
 
 ## 2. Commands
 
@@ -43,7 +56,7 @@ naming the one that is missing.
 | Command     | Work                                                                  |
 |-------------|-----------------------------------------------------------------------|
 | `make`      | builds every layout and view and the routing trial row, then runs the sign-off |
-| `make test` | builds, checks the controller's state graph and covers, runs the project's tests (pytest), prints the pending list, runs the sign-off and compares its strike tables with reports/seu_CORNER.csv |
+| `make test` | builds, checks the controller's state graph and covers, runs the controller in Icarus, runs the project's tests (pytest), prints the pending list, runs the sign-off and compares its strike tables with reports/seu_CORNER.csv |
 
 The upset study (doc/seu.rst) runs only inside the sign-off, as the benches
 seu_cdr, seu_csr and seu_rep. Three more targets serve it.
@@ -62,7 +75,11 @@ their fork measure into build/synth. `make synth-files` rewrites the committed
 state graph and covers from the signal transition graph
 tests/cases/pipeline_stage.g. The command
 `python -m hedgedrail.synth check FILE.sg [--covers FILE]` exits 0 only when
-the graph and every cover pass.
+the graph and every cover pass. `make icarus` runs the stdRS netlist in Icarus
+Verilog with the cells' models (verilog/) and the testbench
+sim/pipeline_stage_tb.v, for seeds 1 to 12 and the directed run of the paper's
+order, and judges every trace against the state graph (doc/demonstrator.rst
+Section 5). It exits 0 only when every run passes.
 
 CI runs `.ci/run`, which installs the missing Debian packages (python3-venv
 among them when `python3 -m venv` cannot make an environment), sets PDK_ROOT and
@@ -84,7 +101,7 @@ none stands in for another.
 | KLayout (Python module klayout)        | GDS post-processing, LEF writer          |
 | ngspice with the kit's PSP models      | characterisation, upset study            |
 | Magic, Netgen, KLayout                 | used by the sign-off                     |
-| Icarus Verilog                         | Verilog model tests                      |
+| Icarus Verilog                         | Verilog model tests, controller runs     |
 | IHP SG13G2 kit in $PDK_ROOT            | devices, rules, models                   |
 
 The sign-off command `signoff` judges what the project builds, in two
