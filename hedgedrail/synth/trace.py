@@ -77,21 +77,22 @@ def read_trace(path, pairs, latches=()):
         if end or error:
             raise SynthError(f"{where}: text after the {'end' if end else 'error'} line {(end or error)[1]}")
 
+        timed = CHANGE.match(text) or OVERLAP.match(text)
+        if timed:
+            time = int(timed[1])
+            if time < last_time:
+                raise SynthError(f"{where}: time {time} ps runs back from {last_time} ps")
+            last_time = time
+
         if found := CHANGE.match(text):
-            time, pair = int(found[1]), found[2]
+            pair = found[2]
             if pair not in pairs:
                 raise SynthError(f"{where}: unknown pair {pair}; the pairs are {' '.join(pairs)}")
-            if time < last_time:
-                raise SynthError(f"{where}: time {time} ps runs back from {last_time} ps")
-            last_time = time
             changes.append(Change(time, pair, found[3] + found[4], number))
         elif found := OVERLAP.match(text):
-            time, latch = int(found[1]), found[2]
+            latch = found[2]
             if latch not in latches:
                 raise SynthError(f"{where}: unknown latch {latch}; the latches are {' '.join(latches) or 'none'}")
-            if time < last_time:
-                raise SynthError(f"{where}: time {time} ps runs back from {last_time} ps")
-            last_time = time
             overlaps.append((latch, int(found[3])))
         elif found := END.match(text):
             end = (int(found[1]), number)
