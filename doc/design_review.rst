@@ -340,10 +340,10 @@ time that S and R of a latch are high together.
        is the rail Ai_T itself. On Ai+ the csc1 latch therefore sees S and R
        high together from the rise of Ai_T until the OR2 output falls, which
        is the OR2's fall delay from A (245 ps typical, 339 ps slow) less the
-       spacer of Ai. In the CI run of seeds 1 to 12 and the directed run
-       (typical models, spacers of 50 ps to 3 ns) 9 of 13 runs show it, the
-       longest for 195 ps. The plan says that no bench applies S and R
-       together, and the models of hdr_rsnor_1 leave that input out.
+       spacer of Ai. In ``make icarus`` (seeds 1 to 12 and the directed run,
+       typical models, spacers of 50 ps to 3 ns) 9 of 13 runs show it, the
+       longest for 195 ps. In the architecture (Section 4.1) no bench applies
+       S and R together, and the models of hdr_rsnor_1 leave that input out.
      - medium
      - None in this landing. The NOR latch then holds both outputs low (the
        spacer, finding D3) and resolves to csc1- when S falls, because R
