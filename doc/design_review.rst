@@ -112,8 +112,9 @@ not exist yet is a row of signoff/pending.
      - medium
      - Every landing checks 500; a release run checks all.
      - The ordinary run's abutment check runs in CI and lays 500 of the 595
-       side-by-side junctions of the 17 row cells. No release run has passed
-       yet (pending row release:abutment).
+       side-by-side junctions of the 17 row cells. A release run on a fresh
+       clone of commit 1202cc9 laid all 595 with no violation (README,
+       Section 1).
    * - R10
      - Datasheets were written from a sign-off report that does not exist yet
        on a clean checkout.

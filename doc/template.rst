@@ -2,9 +2,9 @@
 .. doc/template.rst  --  leaf template of the HV library
 .. ---------------------------------------------------------------------------
 
-==========================
+===========================
 hedgedrail-hv leaf template
-==========================
+===========================
 
 1. Template
 ===========
@@ -81,20 +81,20 @@ to a port of its own with OpenROAD (``make row``, flow/row.tcl). The netlist is
 written by hedgedrail/block/row.py, which refuses to write it when a cell of the
 sign-off configuration is missing or has no LEF. hdr_tap_1 stands at both row
 ends, the logic cells lie side by side with every second one mirrored in x, and
-one instance of each fill cell sits next to the right tap. The row is 48.96 um
+one instance of each fill cell sits next to the right tap. The row is 77.76 um
 long. Tracks are made on Metal1 to Metal5 at x = 0.24 + k x 0.48 and
 y = 0.21 + k x 0.42 um, which are the same in a cell mirrored in x and in a row
 flipped in y. The supplies are the cells' own Metal1 rails, pinned as VDD and
 VSS. Signals are routed on Metal2 and Metal3. The GDS of the row is written by
 KLayout from the DEF with the cells' own GDS (hedgedrail/block/gds.py).
 
-The result of the trial in ``bash .ci/run`` on a fresh clone of commit ef571fd
+The result of the trial in ``bash .ci/run`` on a fresh clone of commit 1202cc9
 (8 cores) is given below.
 
 =================================  ===============================================
 Item                               Result
 =================================  ===============================================
-Pins on a Metal2 track             19 of 19, each reached by a Via1 on its track
+Pins on a Metal2 track             39 of 39 strips centred on a track (tests/test_pin_grid.py)
 Router's DRC count                 0 (detailed_route)
 Kit DRC of the routed row          no violation (sign-off check routed)
 LVS of the routed row              devices and nets match (sign-off check routed)
@@ -113,44 +113,52 @@ The library's cells are judged in every run of ``signoff run
 signoff/hdr_hv.toml``, and the three ratioed cells again in ``signoff run
 signoff/hdr_hv_margin.toml``. The table below lists every check of the library
 configuration in the sign-off run inside ``bash .ci/run`` on a fresh clone of
-commit ef571fd, on this machine with 8 cores, with the notes that the run
+commit 1202cc9, on this machine with 8 cores, with the notes that the run
 printed. The run ended with SIGNOFF PASS.
 
 ==============  ===================  ===============================================
 Check           Items passed         Content and notes of the run
 ==============  ===================  ===============================================
 lock            2 of 2               limits file equal to the locked one
-drc             9 of 9               kit KLayout deck; density and antenna rules
+drc             17 of 17             kit KLayout deck; density and antenna rules
                                      not run
-abutment        1 of 1               row cells side by side in every pair and flip;
-                                     above and below, each cell meets itself and a
-                                     sample of the others
-lvs             18 of 18             Magic and Netgen against cells/; a tap's well
+abutment        1 of 1               row cells side by side in every pair and flip,
+                                     500 of the 595 junctions laid; above and below,
+                                     each cell meets itself and a sample of the
+                                     others
+lvs             34 of 34             Magic and Netgen against cells/; a tap's well
                                      ties are not judged in its own cell
-pex             9 of 9               capacitance only, no wire resistance
-lef             27 of 27             size, site, pins and cover
-original        5 of 5               no cell equals a kit cell; cells without
+pex             17 of 17             capacitance only, no wire resistance
+lef             51 of 51             size, site, pins and cover
+original        13 of 13             no cell equals a kit cell; cells without
                                      devices are not compared
-routed          11 of 11             the routing trial row (section 2); its timing,
+routed          19 of 19             the routing trial row (section 2); its timing,
                                      antennas and density are not checked
-logic           33 of 33             extracted cells against Verilog and Liberty
+logic           65 of 65             extracted cells against Verilog and Liberty
                                      functions, with each cell's legal inputs;
                                      cells without outputs not simulated
-liberty         87 of 87             OpenSTA and Yosys read the Liberty files, which
+liberty         173 of 173           OpenSTA and Yosys read the Liberty files, which
                                      agree with the other views
-arcs            149 of 149           Liberty tables against fresh ngspice runs; the
+arcs            322 of 322           Liberty tables against fresh ngspice runs; the
                                      output energies of hdr_cdr_1, hdr_rsnor_1 and
                                      hdr_rep_1 are not simulated, since no legal
-                                     input sequence shows them alone
-spec            6 of 6               load coupling and overlap of the output pairs
-                                     of hdr_cdr_1, hdr_rep_1 and hdr_rsnor_1 at both
-                                     library corners
-rebuilt         20 of 20             committed LEF, Liberty and Verilog equal the
+                                     input sequence shows them alone; the tie cells
+                                     have no arc
+spec            9 of 9               load coupling and overlap of the output pairs
+                                     of hdr_cdr_1, hdr_rep_1 and hdr_rsnor_1, and
+                                     the upset study's benches, at both library
+                                     corners
+rebuilt         36 of 36             committed LEF, Liberty and Verilog equal the
                                      rebuilt ones
 goals           not applicable       no goal has a bound
-faults          2 of 2               networks_swapped and rs_swapped are caught by
-                                     lvs
+faults          4 of 4               networks_swapped and rs_swapped are caught by
+                                     lvs, keeper_weak by make seu-check and
+                                     mcc_broken by the cover checker
 ==============  ===================  ===============================================
+
+A release run (``--release``) in the same clone after the CI run laid all 595
+junctions in its abutment check, with no violation, and ended with SIGNOFF
+PASS.
 
 The margin configuration in the same CI run passed lock, drc (3 of 3), lvs
 (3 of 3), pex (3 of 3), spec (41 of 41) and faults (keeper_strong, 1 of 1),

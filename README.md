@@ -42,7 +42,11 @@ signoff/pending, which CI prints.
 The 17 row cells meet in 595 side-by-side junctions. An ordinary sign-off run
 lays 500 of them in its abutment check, so only the release run,
 `signoff run signoff/hdr_hv.toml --release`, which lays up to 5,000, checks
-every junction. CI runs the ordinary run.
+every junction. CI runs the ordinary run. The release run was run once, in the
+fresh clone of commit 1202cc9 after its `bash .ci/run` on 8 cores, and ended
+SIGNOFF PASS with "no violation on 595 side-by-side junctions in 29 rows". It
+must be run again after any change of a row cell's layout, and before a
+release is cut.
 
 ## 2. Commands
 
