@@ -162,7 +162,8 @@ The folders of the repository and their content are listed below.
 
 | Folder               | Content                                             |
 |----------------------|-----------------------------------------------------|
-| hedgedrail/          | Python package: layout (template, generators, cell writer), views, characteriser with its process pool, sizing study, upset study, controller synthesis, routing trial netlist and GDS |
+| hedgedrail/          | Python package: layout (template, generators, cell writer), views, characteriser with its process pool, sizing study, upset study, controller synthesis with its Icarus run and trace judge, routing trial netlist and GDS |
+| sim/                 | Verilog testbench of the controller's Icarus run    |
 | flow/                | OpenROAD script of the routing trial                |
 | cells/               | schematics                                          |
 | benches/             | ngspice decks of the project's own benches          |
