@@ -38,9 +38,12 @@ not exist yet is a row of signoff/pending.
        one ngspice process per 7 x 7 table, upset study only inside sign-off.
      - The README's step-time table, from timed runs of .ci/run on 8 cores
        and on 2 cores (taskset), exists for the cells built so far and the
-       upset study: 919 s and 2108 s at commit 53ee2f9, within 19 and 49
-       minutes. The upset study runs only inside sign-off, and its pools
-       take the number of cores that the run may use.
+       upset study: 919 s and 2108 s at commit 53ee2f9, 547 s and 1696 s
+       with the 17 cells of the first release (commits 1202cc9 and 7f07aaa).
+       The tests run across the cores and each node's strikes share one
+       ngspice process (hedgedrail-hv design review, Section 5, finding
+       S1). The upset study runs only inside sign-off, and its pools take
+       the number of cores that the run may use.
    * - R2
      - hdr_buf_4 and the tie cells had no use in the routed block, and greedy
        fill need not place every fill width, so sign-off's routed check fails.

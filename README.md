@@ -119,38 +119,45 @@ signed off while that list holds a row.
 
 Each make step prints its time as a line "time STEP: N s". The table below
 gives the times of `bash .ci/run` on fresh clones with an empty HOME, on this
-machine with 8 cores and restricted to 2 cores with taskset, for commit
-53ee2f9 and for commit 0ec0471, which runs the tests across the cores
-(pytest-xdist) and serves every strike of a node from one ngspice process. The
-budget is that of the plan for the whole first release, 52.5 minutes on
-2 cores against the 60-minute CI limit.
+machine with 8 cores and restricted to 2 cores with taskset. Commit 53ee2f9
+had 9 cells. Commit 0ec0471 runs the tests across the cores (pytest-xdist) and
+serves every strike of a node from one ngspice process. Commits 1202cc9 and
+7f07aaa hold the 17 cells of the first release and the Icarus run of the
+controller; 7f07aaa differs from 1202cc9 only in the trace reader's layout
+and one sentence of doc/design_review.rst. The budget is that of the plan for
+the whole first release, 52.5 minutes on 2 cores against the 60-minute CI
+limit.
 
-| Step                          | 53ee2f9, 8 cores (s) | 53ee2f9, 2 cores (s) | 0ec0471, 8 cores (s) | 0ec0471, 2 cores (s) |
-|-------------------------------|----------------------|----------------------|----------------------|----------------------|
-| setup (venv from PyPI)        | 43                   | 58                   | 39                   | 33                   |
-| cells                         | 3                    | 5                    | 4                    | 3                    |
-| lef                           | 0.4                  | 0.4                  | 0.3                  | 0.2                  |
-| extract                       | 2                    | 3                    | 2                    | 2                    |
-| lib (two corners)             | 83                   | 307                  | 82                   | 230                  |
-| verilog                       | 0.1                  | 0.2                  | 0.1                  | 0.1                  |
-| row (routing trial)           | 3                    | 3                    | 3                    | 3                    |
-| synth                         | -                    | -                    | 0.7                  | 0.9                  |
-| pytest                        | 268                  | 287                  | 98                   | 238                  |
-| signoff run, library          | 248                  | 710                  | 116                  | 430                  |
-| signoff run, margin           | 259                  | 722                  | 169                  | 602                  |
-| whole .ci/run                 | 919                  | 2108                 | 520                  | 1549                 |
+| Step                   | 53ee2f9, 8 cores (s) | 53ee2f9, 2 cores (s) | 0ec0471, 8 cores (s) | 0ec0471, 2 cores (s) | 1202cc9, 8 cores (s) | 7f07aaa, 2 cores (s) |
+|------------------------|------|------|------|------|------|------|
+| setup (venv from PyPI) | 43   | 58   | 39   | 33   | 44   | 37   |
+| cells                  | 3    | 5    | 4    | 3    | 4    | 4    |
+| lef                    | 0.4  | 0.4  | 0.3  | 0.2  | 0.4  | 0.4  |
+| extract                | 2    | 3    | 2    | 2    | 3    | 5    |
+| lib (two corners)      | 83   | 307  | 82   | 230  | 103  | 342  |
+| verilog                | 0.1  | 0.2  | 0.1  | 0.1  | 0.1  | 0.2  |
+| row (routing trial)    | 3    | 3    | 3    | 3    | 4    | 3    |
+| synth                  | -    | -    | 0.7  | 0.9  | 1.0  | 1.0  |
+| icarus                 | -    | -    | -    | -    | 0.8  | 0.7  |
+| pytest                 | 268  | 287  | 98   | 238  | 82   | 190  |
+| signoff run, library   | 248  | 710  | 116  | 430  | 134  | 486  |
+| signoff run, margin    | 259  | 722  | 169  | 602  | 165  | 619  |
+| whole .ci/run          | 919  | 2108 | 520  | 1549 | 547  | 1696 |
 
-Both 0ec0471 runs collected 455 tests: the 447 of commit 17a6233 and eight new
-tests of the ngspice session. The strike tables of both runs compared equal to
-the committed reports (48 rows per corner, 0 differences), as on 53ee2f9.
-While the 2-core run of 0ec0471 was under way, other work used the remaining
-six cores of the machine.
+The 0ec0471 runs collected 455 tests: the 447 of commit 17a6233 and eight new
+tests of the ngspice session. The 1202cc9 and 7f07aaa runs collected 519. The
+strike tables of every run compared equal to the committed reports (48 rows
+per corner, 0 differences). While the 2-core runs of 0ec0471 and 7f07aaa were
+under way, other work used the remaining six cores of the machine.
 
 The library's sign-off holds the upset study. Its spec group, mostly the
 study's three benches, took 77 s on 8 cores and 330 s on 2 cores at 0ec0471,
 against 177 s and 545 s at 53ee2f9. Its faults group holds keeper_weak, which
 runs the dr_hold study twice. The margin configuration runs 450 simulations:
-20 corner points and 120 mismatch samples for each of its three decks.
+20 corner points and 120 mismatch samples for each of its three decks. With
+the first release's 17 cells the whole run takes 28 minutes on 2 cores. The
+slice and the block, with their configuration and the fast corner, are still
+to come within the plan's 52.5.
 
 The sizing studies (`make sizing`) are not part of CI. On 8 cores the study of
 hdr_cdr_1 took 78 s and the margin study of the three ratioed cells 144 s, with
