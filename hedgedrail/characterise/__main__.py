@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import concurrent.futures
-import shutil
 import sys
 import time
 from pathlib import Path
@@ -14,7 +13,7 @@ from .area import cell_area
 from .corners import read_corners
 from ..files import write_whole
 from .errors import CharacteriseError
-from .pool import processes
+from .pool import clean, processes
 from .liberty import CellFigures, library_text
 from .netlist import read_netlist
 from .pins import PinJob, characterise_pins
@@ -36,9 +35,7 @@ def _arguments(argv):
 
 def _run(job):
     """One job in a worker: a clean folder, then its ngspice run."""
-    if job.folder.exists():
-        shutil.rmtree(job.folder)
-    job.folder.mkdir(parents=True)
+    clean(job.folder)
     started = time.monotonic()
     result = characterise_arc(job) if isinstance(job, ArcJob) else characterise_pins(job)
     return result, time.monotonic() - started

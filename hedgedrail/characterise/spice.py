@@ -67,14 +67,20 @@ def pwl(times, volts):
     return f"[ {pairs} ]"
 
 
-def run(folder, stem, deck):
-    """Write and run stem.sp in folder; the log text, or an error."""
+def write_deck(folder, stem, deck):
+    """stem.sp and its .spiceinit in folder, made if missing; the folder."""
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{stem}.sp").write_text(deck if deck.endswith("\n") else deck + "\n")
+    return folder
+
+
+def run(folder, stem, deck):
+    """Write and run stem.sp in folder; the log text, or an error."""
+    folder = write_deck(folder, stem, deck)
     log = folder / f"{stem}.log"
     try:
         with log.open("w") as out:
@@ -102,12 +108,7 @@ class Session:
     MARKER = "@@hedgedrail end of batch@@"
 
     def __init__(self, folder, stem, circuit):
-        if shutil.which("ngspice") is None:
-            raise CharacteriseError("ngspice is not on PATH")
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(spiceinit())
-        (self.folder / f"{stem}.sp").write_text(circuit if circuit.endswith("\n") else circuit + "\n")
+        self.folder = write_deck(folder, stem, circuit)
         self.log = self.folder / f"{stem}.log"
         self.log.write_text("")
         # An interactive ngspice keeps a command history in HOME, so each
