@@ -7,6 +7,7 @@ VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 CONFIG     := signoff/hdr_hv.toml
 MARGIN     := signoff/hdr_hv_margin.toml
+SLICE      := signoff/hdr_slice.toml
 
 LOGIC      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1 \
               hdr_and2_1 hdr_or2_1 hdr_ao21_1 hdr_oa21_1 \
@@ -29,7 +30,7 @@ export PDK := ihp-sg13g2
 
 # flow folder, whose ihp-sg13g2 platform gives KLayout its layer map
 ifeq ($(strip $(FLOW_HOME)),)
-ifneq ($(filter row signoff test all,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter row slice slice-loads signoff test all,$(or $(MAKECMDGOALS),all)),)
 $(error FLOW_HOME is not set; point it at the folder that holds platforms/ihp-sg13g2)
 endif
 endif
@@ -38,8 +39,8 @@ export FLOW_HOME
 # step timer, printed as "time STEP: N s"
 TIMED = TIMEFORMAT="time $@: %R s"; time
 
-.PHONY: all setup cells lef extract lib verilog views row sizing seu-spacing seu-check seu-reports \
-        synth synth-files icarus signoff pytest test pending clean
+.PHONY: all setup cells lef extract lib verilog views row slice slice-loads sizing seu-spacing seu-check \
+        seu-reports synth synth-files icarus signoff pytest test pending clean
 
 all: signoff
 
@@ -80,6 +81,23 @@ row: lef
 	  set -o pipefail && ROW_LEF=build/lef openroad -exit -no_init flow/row.tcl | tee build/row/openroad.log && \
 	  $(PYTHON) -m hedgedrail.block.gds --gds build/gds --lef build/lef --out build/row/row.gds; }
 
+# ---------------------------------------------------------------- demonstrator slice
+# The slice's netlist and schematic come from the stdRS netlist; the
+# committed schematic and LEF are compared with these by sign-off (rebuilt).
+slice: synth cells lef
+	mkdir -p build/slice
+	$(TIMED) { $(PYTHON) -m hedgedrail.block.slice --stdrs build/synth/pipeline_stage_stdrs.v \
+	    --verilog build/slice/hdr_slice.v --schematic build/slice/hdr_slice.spice && \
+	  set -o pipefail && openroad -exit -no_init flow/slice.tcl | tee build/slice/openroad.log && \
+	  $(PYTHON) -m hedgedrail.block.gds --def build/slice/hdr_slice.def --out build/slice/hdr_slice.gds; }
+
+# rail-pair loads of the routed slice, wire capacitance from its extraction
+slice-loads: slice lib
+	mkdir -p build/extracted
+	$(TIMED) { signoff extract $(SLICE) hdr_slice && \
+	  $(PYTHON) -m hedgedrail.block.railpairs --netlist build/slice/hdr_slice.v \
+	    --extracted build/extracted/hdr_slice.spice --liberty lib/hdr_hv_$(TYPICAL).lib; }
+
 # ---------------------------------------------------------------- studies
 sizing: setup
 	$(TIMED) { $(PYTHON) -m hedgedrail.sizing --out reports && $(PYTHON) -m hedgedrail.sizing.margin --out reports; }
@@ -106,12 +124,13 @@ seu-reports:
 GRAPH      := tests/cases/pipeline_stage
 SYNTH      := $(PYTHON) -m hedgedrail.synth
 
-# checks the committed state graph and covers, derives the covers afresh and
-# writes both netlists with their fork measure
+# checks the committed state graph, covers and folded covers (reset at all 64
+# codes), derives the covers afresh and writes both netlists with their fork
+# measure
 synth: setup
-	$(TIMED) { $(SYNTH) check $(GRAPH).sg --covers $(GRAPH).covers && \
+	$(TIMED) { $(SYNTH) check $(GRAPH).sg --covers $(GRAPH).covers --folded $(GRAPH).folded.covers && \
 	  $(SYNTH) check $(GRAPH).sg && \
-	  $(SYNTH) netlists $(GRAPH).sg --covers $(GRAPH).covers --out build/synth; }
+	  $(SYNTH) netlists $(GRAPH).sg --covers $(GRAPH).covers --folded $(GRAPH).folded.covers --out build/synth; }
 
 # runs the stdRS netlist in Icarus with the cell models, fixed seeds and the
 # directed run, each trace judged against the state graph
@@ -125,11 +144,13 @@ icarus: synth
 synth-files: setup
 	$(SYNTH) expand $(GRAPH).g --out $(GRAPH).sg
 	$(SYNTH) covers $(GRAPH).sg --out $(GRAPH).covers
+	$(SYNTH) fold $(GRAPH).sg --covers $(GRAPH).covers --out $(GRAPH).folded.covers
 
 # ---------------------------------------------------------------- sign-off and tests
-signoff: views row
+signoff: views row slice
 	$(TIMED) signoff run $(CONFIG)
 	TIMEFORMAT="time signoff margin: %R s"; time signoff run $(MARGIN)
+	TIMEFORMAT="time signoff slice: %R s"; time signoff run $(SLICE)
 
 pytest: views
 	$(TIMED) $(PYTHON) -m pytest -q -n $(JOBS) tests
@@ -138,10 +159,11 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: views row synth icarus pytest pending
+test: views row synth icarus slice slice-loads pytest pending
 	TIMEFORMAT="time signoff: %R s"; time signoff run $(CONFIG)
 	$(PYTHON) -m hedgedrail.upset compare --run $(SIGNOFF_RUN) --reports reports
 	TIMEFORMAT="time signoff margin: %R s"; time signoff run $(MARGIN)
+	TIMEFORMAT="time signoff slice: %R s"; time signoff run $(SLICE)
 
 clean:
 	rm -rf build

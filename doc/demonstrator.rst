@@ -117,16 +117,33 @@ check rejects it.
 3.1 Reset
 ---------
 
-The four RS latches power up in either state, so the input RST, high while Ri
-and Ai are low, is OR-ed into the reset covers of Ro and Ao and the set covers
-of csc0 and csc1. With RST alone, Ao and csc0 can be set and reset together
-during reset, for example csc0 when a latch powers up with Ro and Ao high.
-Every product of the opposite cover that can be true while Ri and Ai are low
-therefore also takes RST_F, the false rail of RST. These are Set(Ao), which
-becomes Ro_T csc0_T RST_F, and Reset(csc0), which becomes Ro_T Ao_T RST_F. The
-check shows that with RST low every folded cover equals the graph's cover at
-all 64 codes, and that with RST high no latch is set and reset together at the
-16 codes with Ri and Ai low.
+The four RS latches power up in either state, and a neighbouring stage or a
+repeater that powers up in the wrong code word can hold Ri or Ai high, so
+reset must force every latch at every input code. RST is dual-rail. RST_T is
+OR-ed into the reset covers of Ro and Ao and the set covers of csc0 and csc1,
+and RST_F is AND-ed into every product of the opposite covers. With RST_T
+alone a latch would be set and reset together at some code, for example Ro
+with Ri, Ao_F and csc0 high. The folded covers are listed below
+(tests/cases/pipeline_stage.folded.covers, written by
+`python -m hedgedrail.synth fold`).
+
+======  ==================================  ==================================
+Signal  Set                                 Reset
+======  ==================================  ==================================
+Ro      Ri_T Ao_F csc0_T RST_F              csc0_F csc1_F + RST_T
+Ao      Ro_T csc0_T RST_F                   Ri_F Ro_F + Ri_F csc0_F + RST_T
+csc0    Ro_F csc1_T + RST_T                 Ro_T Ao_T RST_F
+csc1    Ai_F + RST_T                        Ai_T RST_F
+======  ==================================  ==================================
+
+Each rail of RST therefore drives four pins, one per latch. The check
+(`make synth`) enumerates all 64 codes of (Ri, Ai, Ro, Ao, csc0, csc1). With
+RST high every latch must have exactly its forcing function true, so Ro and Ao
+are reset and csc0 and csc1 are set, and none is set and reset together. With
+RST low every folded cover must equal the graph's cover. A failure names the
+signal and the code. The case tests/cases/pipeline_stage_no_rstf.folded.covers
+leaves RST_F out of Set(Ro), and the check rejects it with "Ro set and reset
+together at 100010".
 
 4. Netlists and forks
 =====================
@@ -145,25 +162,27 @@ and csc1). The gates used by the stdRS netlist are listed below.
 ======  ==========================================  ===========================
 Signal  Set                                         Reset
 ======  ==========================================  ===========================
-Ro      two hdr_and2_1 (Ao_F csc0_T, then Ri_T)     hdr_ao21_1 with RST_T
+Ro      three hdr_and2_1 (Ao_F csc0_T, then Ri_T,   hdr_ao21_1 with RST_T
+        then RST_F)
 Ao      two hdr_and2_1 (Ro_T csc0_T, then RST_F)    hdr_oa21_1, hdr_or2_1 with
                                                     RST_T
 csc0    hdr_ao21_1 with RST_T                       two hdr_and2_1 (Ro_T Ao_T,
                                                     then RST_F)
-csc1    hdr_or2_1 (Ai_F, RST_T)                     the rail Ai_T
+csc1    hdr_or2_1 (Ai_F, RST_T)                     hdr_and2_1 (Ai_T, RST_F)
 ======  ==========================================  ===========================
 
-Set(Ro) has three literals and is split into two AND2 gates. No pairing keeps
-the inner AND within the excitation region of Ro+. The pair Ao_F csc0_T is
-taken, because its output turns on at s34 csc0+ s0 and s35 Ao- s0, where Ro+
-waits for Ri+, and then stays on until Ro+ fires, so it cannot give a runt
-pulse. The pair Ri_T csc0_T would be turned off again by Ri- before Ro+
-fires. The netlist carries this as a comment at the gate.
+Set(Ro) has four literals and is split into three AND2 gates in a chain. No
+pairing keeps the first AND within the excitation region of Ro+. The pair
+Ao_F csc0_T is taken, because its output (set_Ro_t1) turns on at s34 csc0+ s0
+and s35 Ao- s0, where Ro+ waits for Ri+, and then stays on until Ro+ fires, so
+it cannot give a runt pulse. The pair Ri_T csc0_T would be turned off again by
+Ri- before Ro+ fires. The netlist carries this as a comment at the gate. The
+fault node_cut of the slice cuts set_Ro_t1 (doc/slice.rst).
 
 f(C) is the sum of k(k - 1) / 2 over every net with k branches, a branch being
 an input pin of a gate or latch, or the output port to the environment.
-`make synth` prints the figures below in every CI run; these are from the CI
-run of commit e00f4aa. The paper's figures are comparisons only. The paper's
+`make synth` prints the figures below in every CI run; these are from its run
+on the folded covers of Section 3.1, in the working tree of the slice issue. The paper's figures are comparisons only. The paper's
 circuit has no reset, so the stdRS netlist is also counted without the two
 reset rails.
 
@@ -172,9 +191,9 @@ Netlist                Forks (nets with k >= 2)         f(C)      Paper f(C)
 =====================  ===============================  ========  ===========
 complex gates          Ao_n 2, Ri 2, Ao 3, csc0 3,      17        22
                        csc1 3, Ro 4
-stdRS                  Ao_F 2, Ao_T 2, csc0_F 2,        17        10
+stdRS                  Ao_F 2, Ao_T 2, csc0_F 2,        22        10
                        csc0_T 2, Ro_F 3, Ro_T 3,
-                       RST_F 2, RST_T 4
+                       RST_F 4, RST_T 4
 stdRS without RST      as above without RST_T, RST_F    10        10
 =====================  ===============================  ========  ===========
 
@@ -324,12 +343,13 @@ longest for every run. They do not fail a run, because the plan gives no limit
 for them. They are an open finding (doc/design_review.rst Section 5, I1).
 
 The overlap occurs at the csc1 latch. Set(csc1) = Ai_F + RST_T passes through
-hdr_or2_1, while Reset(csc1) is the rail Ai_T itself. On Ai+ both pins of the
-latch are high from the rise of Ai_T until the OR2 output falls, that is for
-the OR2's fall delay from pin A (0.245 ns in the typical model) less the
-spacer of Ai. It shows as X on csc1 only when the overlap exceeds 0.201 ns,
-so only for a spacer under about 44 ps, and the random runs draw spacers of
-50 ps and more.
+hdr_or2_1 and Reset(csc1) = Ai_T RST_F through hdr_and2_1. On Ai+ both pins of
+the latch are high from the rise of the AND2 output until the OR2 output
+falls, that is for the OR2's fall delay from pin A (0.245 ns in the typical
+model) less the AND2's rise delay from pin A (0.176 ns) and less the spacer of
+Ai. The overlap is at most 69 ps, well under the latch's 0.201 ns, so it never
+shows as X. Before RST_F was folded into Reset(csc1), the bare rail Ai_T made
+the overlap up to 0.245 ns less the spacer.
 
 5.6 Results
 -----------
@@ -342,19 +362,19 @@ machine, so the figures repeat in every CI run.
 Run        Returns to   Last event (ps)     S and R of a latch high together
            s0
 =========  ===========  ==================  =================================
-seed 1     8            207468              csc1 once, 165 ps
-seed 2     9            205968              none
-seed 3     10           212017              none
-seed 4     8            217188              csc1 once, 195 ps
-seed 5     8            208869              none
-seed 6     9            192946              csc1 twice, longest 158 ps
-seed 7     11           207093              csc1 5 times, longest 175 ps
-seed 8     6            199424              csc1 once, 178 ps
-seed 9     8            199697              csc1 once, 173 ps
-seed 10    10           195957              csc1 6 times, longest 148 ps
-seed 11    7            194810              csc1 once, 172 ps
-seed 12    11           202671              none
-directed   20           462223              csc1 20 times, longest 145 ps
+seed 1     8            213100              none
+seed 2     9            211600              none
+seed 3     10           217473              none
+seed 4     8            222957              csc1 once, 19 ps
+seed 5     8            214625              none
+seed 6     8            198853              none
+seed 7     11           212339              none
+seed 8     6            205584              csc1 once, 2 ps
+seed 9     7            205872              none
+seed 10    9            201685              none
+seed 11    7            200826              none
+seed 12    11           207951              none
+directed   20           465975              none
 =========  ===========  ==================  =================================
 
 The directed run keeps the paper's order, Ri+ Ro+ Ao+ csc0- Ai+ csc1- Ro- Ri-

@@ -292,7 +292,7 @@ def test_simulate_fails_on_a_compile_error(tmp_path):
 
 def test_simulate_fails_without_the_cell_models(tmp_path):
     """The stdRS netlist against an empty models folder: every cell is an unknown module."""
-    assert command("netlists", f"{GRAPH}.sg", "--covers", f"{GRAPH}.covers", "--out",
+    assert command("netlists", f"{GRAPH}.sg", "--covers", f"{GRAPH}.covers", "--folded", f"{GRAPH}.folded.covers", "--out",
                    str(tmp_path / "synth")).returncode == 0
     (tmp_path / "models").mkdir()
     done = command("simulate", "--netlist", str(tmp_path / "synth" / "pipeline_stage_stdrs.v"), "--models",
@@ -331,7 +331,7 @@ def test_simulate_needs_a_run(tmp_path):
 # ---------------------------------------------------------------- library models
 def test_simulate_with_the_library_models(tmp_path):
     """One seed and the directed run of the stdRS netlist with the committed models of verilog/."""
-    assert command("netlists", f"{GRAPH}.sg", "--covers", f"{GRAPH}.covers", "--out",
+    assert command("netlists", f"{GRAPH}.sg", "--covers", f"{GRAPH}.covers", "--folded", f"{GRAPH}.folded.covers", "--out",
                    str(tmp_path / "synth")).returncode == 0
     done = command("simulate", "--netlist", str(tmp_path / "synth" / "pipeline_stage_stdrs.v"), "--models",
                    str(ROOT / "verilog"), "--out", str(tmp_path / "icarus"), "--seeds", "1")

@@ -86,23 +86,88 @@ def test_mcc_broken_patch_is_rejected(tmp_path):
 
 
 # ---------------------------------------------------------------- reset input
+def initial_values(analysis):
+    marking = analysis.codes[analysis.graph.marking]
+    return {signal: marking[analysis.signals.index(signal)] for signal in analysis.graph.non_inputs}
+
+
 def test_reset_low_keeps_the_graph_covers(analysis):
     derived = covers.derive(analysis)
     assert covers.reset_low_changes(analysis.signals, derived, covers.fold_reset(derived)) == []
 
 
-def test_reset_high_never_sets_and_resets(analysis):
-    assert covers.reset_conflicts(analysis.signals, covers.fold_reset(covers.derive(analysis))) == []
+def test_reset_high_forces_every_latch_at_all_codes(analysis):
+    folded = covers.fold_reset(covers.derive(analysis))
+    assert covers.reset_problems(analysis.signals, folded, initial_values(analysis)) == []
+
+
+def test_committed_folded_covers_are_the_fold(analysis):
+    """The committed folded covers are what fold_reset makes of the committed covers."""
+    committed = covers.read_covers(f"{GRAPH}.folded.covers", analysis.graph, (covers.RESET,))
+    assert committed == covers.fold_reset(covers.read_covers(f"{GRAPH}.covers", analysis.graph))
+
+
+def test_every_latch_takes_four_reset_pins(analysis):
+    """Each rail of RST is a literal of four products, one per latch (review finding S2)."""
+    folded = covers.fold_reset(covers.derive(analysis))
+    for value in (0, 1):
+        users = [signal for signal, pair in folded.items() for cover in pair for cube in cover
+                 if (covers.RESET, value) in cube]
+        assert sorted(users) == sorted(folded), value
 
 
 def test_reset_without_false_rail_conflicts(analysis):
-    """Folding RST in alone, as the plan first had it, sets and resets csc0 and Ao together."""
+    """Folding RST in alone, as the plan first had it, sets and resets every latch at some code."""
     derived = covers.derive(analysis)
     plain = {signal: tuple(cover + (((covers.RESET, 1),),) if (signal, direction) in covers.FOLDS else cover
                            for direction, cover in zip(("set", "reset"), pair))
              for signal, pair in derived.items()}
-    found = {signal for signal, _ in covers.reset_conflicts(analysis.signals, plain)}
-    assert found == {"Ao", "csc0"}
+    found = {(signal, what) for signal, _, what in covers.reset_problems(analysis.signals, plain,
+                                                                        initial_values(analysis))}
+    assert found == {(signal, "set and reset together") for signal in derived}
+
+
+def test_reset_check_finds_an_unforced_latch(analysis):
+    """A latch whose folded cover lacks RST_T is left to its inputs at the codes where no cube holds."""
+    folded = dict(covers.fold_reset(covers.derive(analysis)))
+    set_cover, reset_cover = folded["csc1"]
+    folded["csc1"] = (tuple(cube for cube in set_cover if cube != ((covers.RESET, 1),)), reset_cover)
+    found = covers.reset_problems(analysis.signals, folded, initial_values(analysis))
+    assert found and {(signal, what) for signal, _, what in found} == {("csc1", "not forced to 1")}
+    assert found[0][1] == "010000"
+
+
+def test_rst_f_left_out_is_rejected_with_its_code():
+    """The case with RST_F left out of Set(Ro) fails at 100010, the first code with Ri, Ao_F and csc0 high."""
+    done = command("check", f"{GRAPH.relative_to(ROOT)}.sg", "--covers", f"{GRAPH.relative_to(ROOT)}.covers",
+                   "--folded", "tests/cases/pipeline_stage_no_rstf.folded.covers")
+    assert done.returncode == 1
+    assert "reset high           fail" in done.stdout
+    assert done.stdout.split("reset high")[1].splitlines()[1] == "  Ro set and reset together at 100010"
+    assert "8 reset faults" in done.stderr
+
+
+def test_folded_covers_changing_the_graph_are_rejected(tmp_path):
+    """A folded cover that drops a cube of the graph's cover differs with the reset low."""
+    text = Path(f"{GRAPH}.folded.covers").read_text().replace("Ri_F Ro_F + Ri_F csc0_F", "Ri_F Ro_F")
+    path = tmp_path / "dropped.covers"
+    path.write_text(text)
+    done = command("check", f"{GRAPH.relative_to(ROOT)}.sg", "--covers", f"{GRAPH.relative_to(ROOT)}.covers",
+                   "--folded", str(path))
+    assert done.returncode == 1
+    assert "reset low            fail" in done.stdout and "reset low            fail (folded covers equal the graph's at all 64 codes)\n  Ao differs at 001000\n" in done.stdout
+
+
+@pytest.mark.parametrize("text, said", [
+    ("Set(Ro) = Ri_T RST_X\n", "is not a rail"),
+    ("Set(Ro) = Ri_T\nReset(Ro) = RST_T\n", "no folded covers of Ao csc0 csc1"),
+])
+def test_garbled_folded_covers_fail(tmp_path, text, said):
+    path = tmp_path / "bad.covers"
+    path.write_text(text)
+    done = command("check", f"{GRAPH.relative_to(ROOT)}.sg", "--covers", f"{GRAPH.relative_to(ROOT)}.covers",
+                   "--folded", str(path))
+    assert done.returncode == 1 and said in done.stderr
 
 
 # ---------------------------------------------------------------- covers file

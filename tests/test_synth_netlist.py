@@ -186,25 +186,27 @@ def with_reset(graph):
                       graph.states, graph.arcs, graph.marking)
 
 
-def folded(sets, resets, folds, reset_low):
-    both = covers.fold_reset({"c": (sets["c"], resets["c"])}, folds, reset_low)
+def folded(sets, resets, folds):
+    both = covers.fold_reset({"c": (sets["c"], resets["c"])}, folds)
     return {"c": both["c"][0]}, {"c": both["c"][1]}
 
 
 def test_reset_folded_into_a_product_gives_ao21(tmp_path):
-    sets, resets = folded(C_SET, C_RESET, {("c", "reset")}, ("a", "b"))
+    """Reset(c) takes RST_T in an AO21; Set(c) takes RST_F as a third literal, two AND2 in a chain."""
+    sets, resets = folded(C_SET, C_RESET, {("c", "reset")})
     text = netlist.stdrs_verilog(with_reset(celement(("a", "b"))), sets, resets, "celement_stdrs")
-    assert sorted(cells_of(text)) == ["hdr_and2_1", "hdr_ao21_1", "hdr_rsnor_1"]
+    assert sorted(cells_of(text)) == ["hdr_and2_1", "hdr_and2_1", "hdr_ao21_1", "hdr_rsnor_1"]
     assert "(.A1(a_F), .A2(b_F), .B(RST_T), .Y(reset_c))" in text
-    assert "(.A(a_T), .B(b_T), .Y(set_c))" in text
-    assert netlist.fork_degrees(text)["RST_T"] == 1
+    assert re.search(r"\.Y\(set_c\)\)", text) and "RST_F" in text
+    degrees = netlist.fork_degrees(text)
+    assert degrees["RST_T"] == 1 and degrees["RST_F"] == 1
     assert compiles(tmp_path, text)
 
 
 def test_reset_folded_into_a_rail_gives_or2(tmp_path):
     """Set(c) = a_T takes RST_T, and Reset(c) = a_F, true while a is low, takes RST_F."""
     graph = with_reset(chain(["a+", "c+", "a-", "c-"], ["a"], ["c"], "follower"))
-    sets, resets = folded({"c": (cube("a_T"),)}, {"c": (cube("a_F"),)}, {("c", "set")}, ("a",))
+    sets, resets = folded({"c": (cube("a_T"),)}, {"c": (cube("a_F"),)}, {("c", "set")})
     text = netlist.stdrs_verilog(graph, sets, resets, "follower_stdrs")
     assert sorted(cells_of(text)) == ["hdr_and2_1", "hdr_or2_1", "hdr_rsnor_1"]
     assert re.search(r"hdr_or2_1 +\w+ +\(\.A\((RST_T|a_T)\), \.B\((a_T|RST_T)\), \.Y\(set_c\)\)", text)
@@ -330,7 +332,8 @@ def test_pipeline_netlists_compile(tmp_path):
     """Both netlists of the committed graph and covers, as make synth writes them."""
     root = Path(__file__).resolve().parents[1]
     done = subprocess.run([sys.executable, "-m", "hedgedrail.synth", "netlists", "tests/cases/pipeline_stage.sg",
-                           "--covers", "tests/cases/pipeline_stage.covers", "--out", str(tmp_path / "out")],
+                           "--covers", "tests/cases/pipeline_stage.covers",
+                           "--folded", "tests/cases/pipeline_stage.folded.covers", "--out", str(tmp_path / "out")],
                           cwd=root, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     for name in ("stdrs", "cg"):

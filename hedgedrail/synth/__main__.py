@@ -55,29 +55,50 @@ def check(arguments):
             for problem in found or ():
                 print(f"  {problem}")
 
-    conflicts, changes = _reset_checks(analysis, covers)
-    if problems or conflicts or changes:
-        raise SynthError(f"{arguments.graph}: {len(problems)} covers fail, {len(conflicts)} reset conflicts, "
+    folded = _folded(arguments.folded, analysis, covers) if arguments.folded else None
+    forcing, changes = _reset_checks(analysis, covers, folded)
+    if problems or forcing or changes:
+        raise SynthError(f"{arguments.graph}: {len(problems)} covers fail, {len(forcing)} reset faults, "
                          f"{len(changes)} changes with the reset low")
     print("check: pass")
 
 
-def _reset_checks(analysis, covers):
-    """Reset fold of the pipeline-stage controller; (conflicts, changes), or none for another graph."""
-    needed = {signal for signal, _ in cover_module.FOLDS} | set(cover_module.RESET_LOW)
+def _folded(path, analysis, covers):
+    """Folded covers of a file, which names the reset rails as well as the graph's."""
+    folded = cover_module.read_covers(path, analysis.graph, (cover_module.RESET,))
+    missing = [signal for signal in covers if signal not in folded]
+    if missing:
+        raise SynthError(f"{path}: no folded covers of {' '.join(missing)}")
+    print(f"{'folded covers':20s} from {path}")
+    for signal, pair in folded.items():
+        for name, cover in zip(("Set", "Reset"), pair):
+            print(f"  {name}({signal}) = {cover_text(cover)}")
+    return folded
+
+
+def _reset_checks(analysis, covers, folded=None):
+    """Reset fold of the pipeline-stage controller at every code; (forcing faults, changes), or none for
+    another graph."""
+    needed = {signal for signal, _ in cover_module.FOLDS}
     if not needed <= set(analysis.signals):
         print(f"{'reset':20s} no fold: the reset input is defined for {' '.join(sorted(needed))}")
         return [], []
-    folded = cover_module.fold_reset(covers)
-    conflicts = cover_module.reset_conflicts(analysis.signals, folded)
+    if folded is None:
+        folded = cover_module.fold_reset(covers)
+    marking = analysis.codes[analysis.graph.marking]
+    initial = {signal: marking[analysis.signals.index(signal)] for signal in folded}
+    codes = 2 ** len(analysis.signals)
+    order = " ".join(analysis.signals)
+    forcing = cover_module.reset_problems(analysis.signals, folded, initial)
     changes = cover_module.reset_low_changes(analysis.signals, covers, folded)
-    print(f"{'reset high':20s} {'fail' if conflicts else 'pass'} (no latch set and reset together)")
-    for signal, code in conflicts:
-        print(f"  {signal} at {code}")
-    print(f"{'reset low':20s} {'fail' if changes else 'pass'} (covers as derived from the graph)")
+    print(f"{'reset high':20s} {'fail' if forcing else 'pass'} (every latch forced to its value in "
+          f"{analysis.graph.marking}, never set and reset together, at all {codes} codes of {order})")
+    for signal, code, what in forcing:
+        print(f"  {signal} {what} at {code}")
+    print(f"{'reset low':20s} {'fail' if changes else 'pass'} (folded covers equal the graph's at all {codes} codes)")
     for signal, code in changes:
-        print(f"  {signal} at {code}")
-    return conflicts, changes
+        print(f"  {signal} differs at {code}")
+    return forcing, changes
 
 
 # ---------------------------------------------------------------- generated files
@@ -96,6 +117,17 @@ def derive(arguments):
     print(f"{arguments.out}: written")
 
 
+def fold(arguments):
+    graph, analysis, failed = _graph_checked(arguments.graph)
+    if failed:
+        raise SynthError(f"{arguments.graph}: the state graph fails the checks above")
+    covers = cover_module.read_covers(arguments.covers, graph)
+    text = cover_module.covers_text(cover_module.fold_reset(covers),
+                                    f"{PROGRAM} fold {arguments.graph} --covers {arguments.covers}")
+    write_whole(arguments.out, text)
+    print(f"{arguments.out}: written")
+
+
 def netlists(arguments):
     """Both gate-level netlists, and the fork measure of each."""
     graph, analysis, failed = _graph_checked(arguments.graph)
@@ -106,10 +138,13 @@ def netlists(arguments):
     if problems:
         raise SynthError(f"{arguments.covers}: covers fail their check; run the check command")
 
-    folded = cover_module.fold_reset(covers)
+    folded = _folded(arguments.folded, analysis, covers)
+    forcing, changes = _reset_checks(analysis, covers, folded)
+    if forcing or changes:
+        raise SynthError(f"{arguments.folded}: {len(forcing)} reset faults, {len(changes)} changes with the reset low")
     reset_graph = StateGraph(graph.path, graph.model, graph.inputs + (cover_module.RESET,), graph.outputs,
                              graph.internal, graph.states, graph.arcs, graph.marking)
-    generator = f"{PROGRAM} netlists {arguments.graph} --covers {arguments.covers}"
+    generator = f"{PROGRAM} netlists {arguments.graph} --covers {arguments.covers} --folded {arguments.folded}"
     texts = {
         "stdrs": netlist.stdrs_verilog(reset_graph, {signal: pair[0] for signal, pair in folded.items()},
                                        {signal: pair[1] for signal, pair in folded.items()},
@@ -184,6 +219,12 @@ def parse(argv):
     command = commands.add_parser("check", help="check a state graph and its covers")
     command.add_argument("graph")
     command.add_argument("--covers")
+    command.add_argument("--folded", help="covers with the reset folded in (default: folded here)")
+
+    command = commands.add_parser("fold", help="write the covers with the reset input folded in")
+    command.add_argument("graph")
+    command.add_argument("--covers", required=True)
+    command.add_argument("--out", required=True)
 
     command = commands.add_parser("expand", help="expand a signal transition graph into a state graph")
     command.add_argument("stg")
@@ -196,6 +237,7 @@ def parse(argv):
     command = commands.add_parser("netlists", help="write the stdRS and complex-gate netlists")
     command.add_argument("graph")
     command.add_argument("--covers", required=True)
+    command.add_argument("--folded", required=True, help="covers with the reset folded in")
     command.add_argument("--out", required=True)
 
     command = commands.add_parser("simulate", help="run the stdRS netlist in Icarus and judge each trace")
@@ -214,7 +256,7 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-COMMANDS = {"check": check, "expand": expand, "covers": derive, "netlists": netlists, "simulate": simulate,
+COMMANDS = {"check": check, "expand": expand, "covers": derive, "fold": fold, "netlists": netlists, "simulate": simulate,
             "judge": judge}
 
 

@@ -163,15 +163,15 @@ def check(analysis, covers):
 
 
 # ---------------------------------------------------------------- reset input
-# The reset input is OR-ed into the folded covers. Every cube of the opposite
-# cover that can be true while the inputs of reset_low are low also gets the
-# reset's false rail, so that no latch is set and reset together.
+# The reset input is dual-rail. RST_T is OR-ed into the folded covers, which
+# force each latch to its value in the marking, and RST_F is AND-ed into every
+# product of the opposite covers, so that while RST is high no latch is set
+# and reset together at any code of the signals.
 RESET = "RST"
 FOLDS = {("Ro", "reset"), ("Ao", "reset"), ("csc0", "set"), ("csc1", "set")}
-RESET_LOW = ("Ri", "Ai")
 
 
-def fold_reset(covers, folds=FOLDS, reset_low=RESET_LOW, reset=RESET):
+def fold_reset(covers, folds=FOLDS, reset=RESET):
     """{signal: (Set cover, Reset cover)} with the reset input folded in."""
     folded = {}
     for signal, pair in covers.items():
@@ -180,8 +180,7 @@ def fold_reset(covers, folds=FOLDS, reset_low=RESET_LOW, reset=RESET):
             if (signal, direction) in folds:
                 cover = cover + (((reset, 1),),)
             elif (signal, opposite) in folds:
-                cover = tuple(cube if any(name in reset_low and value for name, value in cube)
-                              else cube + ((reset, 0),) for cube in cover)
+                cover = tuple(cube + ((reset, 0),) for cube in cover)
             changed.append(cover)
         folded[signal] = tuple(changed)
     return folded
@@ -191,28 +190,34 @@ def evaluate(cover, values):
     return any(all(values[signal] == value for signal, value in cube) for cube in cover)
 
 
-def reset_conflicts(signals, folded, reset_low=RESET_LOW, reset=RESET):
-    """(signal, code) where, with the reset high and reset_low low, a latch is set and reset together."""
-    found = []
+def _codes(signals):
     for code in itertools.product((0, 1), repeat=len(signals)):
-        values = dict(zip(signals, code)) | {reset: 1}
-        if any(values[signal] for signal in reset_low):
-            continue
+        yield "".join(map(str, code)), dict(zip(signals, code))
+
+
+def reset_problems(signals, folded, initial, reset=RESET):
+    """(signal, code, what) at every code where, with the reset high, a latch is not forced to initial[signal]."""
+    found = []
+    for code, values in _codes(signals):
+        values[reset] = 1
         for signal, (set_cover, reset_cover) in folded.items():
-            if evaluate(set_cover, values) and evaluate(reset_cover, values):
-                found.append((signal, "".join(map(str, code))))
+            on = (evaluate(set_cover, values), evaluate(reset_cover, values))
+            if all(on):
+                found.append((signal, code, "set and reset together"))
+            elif on != ((True, False) if initial[signal] else (False, True)):
+                found.append((signal, code, f"not forced to {initial[signal]}"))
     return found
 
 
 def reset_low_changes(signals, covers, folded, reset=RESET):
-    """(signal, code) where a folded cover with the reset low differs from the graph's cover."""
+    """(signal, code) at every code where a folded cover with the reset low differs from the graph's cover."""
     found = []
-    for code in itertools.product((0, 1), repeat=len(signals)):
-        values = dict(zip(signals, code)) | {reset: 0}
+    for code, values in _codes(signals):
+        values[reset] = 0
         for signal in covers:
             if any(evaluate(before, values) != evaluate(after, values)
                    for before, after in zip(covers[signal], folded[signal])):
-                found.append((signal, "".join(map(str, code))))
+                found.append((signal, code))
     return found
 
 
@@ -224,12 +229,12 @@ def covers_text(covers, generator):
     return "\n".join(lines) + "\n"
 
 
-def read_covers(path, graph):
-    """{signal: (Set cover, Reset cover)} of a covers file, each line checked."""
+def read_covers(path, graph, extra=()):
+    """{signal: (Set cover, Reset cover)} of a covers file, each line checked; extra inputs may be named too."""
     path = Path(path)
     if not path.is_file():
         raise SynthError(f"{path}: no such file")
-    signals = graph.signals
+    signals = graph.signals + tuple(extra)
     found = {}
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
