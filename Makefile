@@ -39,7 +39,7 @@ export FLOW_HOME
 # step timer, printed as "time STEP: N s"
 TIMED = TIMEFORMAT="time $@: %R s"; time
 
-.PHONY: all setup cells lef extract lib verilog views row slice slice-loads sizing seu-spacing seu-check \
+.PHONY: all setup cells lef extract lib verilog views row slice slice-loads slice-picture sizing seu-spacing seu-check \
         seu-reports synth synth-files icarus signoff pytest test pending clean
 
 all: signoff
@@ -90,6 +90,10 @@ slice: synth cells lef
 	    --verilog build/slice/hdr_slice.v --schematic build/slice/hdr_slice.spice && \
 	  set -o pipefail && openroad -exit -no_init flow/slice.tcl | tee build/slice/openroad.log && \
 	  $(PYTHON) -m hedgedrail.block.gds --def build/slice/hdr_slice.def --out build/slice/hdr_slice.gds; }
+
+# rewrites the committed picture of the routed slice in doc/
+slice-picture: slice
+	$(PYTHON) -m hedgedrail.block.picture --gds build/slice/hdr_slice.gds --out doc/slice.png
 
 # rail-pair loads of the routed slice, wire capacitance from its extraction
 slice-loads: slice lib

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # tests/test_slice.py  --  slice netlist, schematic and flow files
 # ---------------------------------------------------------------------------
+import os
 import re
 import shutil
 import subprocess
@@ -123,3 +124,40 @@ def test_node_cut_patch_applies_to_the_flow(tmp_path):
     schematic = (ROOT / "cells" / "hdr_slice.spice").read_text()
     assert "Xset_Ro_t1_and2 Ao_F csc0_T set_Ro_t1 VDD VSS hdr_and2_1" in schematic
     assert "Xset_Ro_t2_and2 set_Ro_t1 Ri_T set_Ro_t2 VDD VSS hdr_and2_1" in schematic
+
+
+# ---------------------------------------------------------------- picture
+PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def square_gds(folder):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    top = layout.create_cell("square")
+    top.shapes(layout.layer(8, 0)).insert(kdb.Box(0, 0, 4000, 2000))
+    layout.write(str(folder / "square.gds"))
+    return folder / "square.gds"
+
+
+def picture(gds, properties, out, *more):
+    return run("hedgedrail.block.picture", "--gds", str(gds), "--properties", str(properties), "--out", str(out),
+               *more)
+
+
+def test_picture_of_a_small_layout(tmp_path):
+    done = picture(square_gds(tmp_path), PROPERTIES, tmp_path / "square.png", "--width", "200")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "square.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "200 x 100 px" in done.stdout
+
+
+def test_picture_without_layout_fails(tmp_path):
+    done = picture(tmp_path / "none.gds", PROPERTIES, tmp_path / "none.png")
+    assert done.returncode == 1 and "none.gds is missing" in done.stderr
+    assert not (tmp_path / "none.png").exists()
+
+
+def test_picture_without_layer_properties_fails(tmp_path):
+    done = picture(square_gds(tmp_path), tmp_path / "none.lyp", tmp_path / "none.png")
+    assert done.returncode == 1 and "none.lyp is missing" in done.stderr
+    assert not (tmp_path / "none.png").exists()
