@@ -47,7 +47,8 @@ def slice_instances(stdrs_path):
         raise SliceError(str(error)) from None
     if STDRS not in modules:
         raise SliceError(f"{stdrs_path} holds no module {STDRS}")
-    ports, directions, instances = modules[STDRS]
+    stdrs = modules[STDRS]
+    ports, directions, instances = stdrs.ports, stdrs.directions, stdrs.instances
     expected = {port: "input" for port in INPUTS} | {port: "output" for port in OUTPUTS}
     if set(ports) != set(expected) or any(directions[port] != expected[port] for port in ports):
         raise SliceError(f"{STDRS} of {stdrs_path} has ports {' '.join(ports)}, not the slice's "

@@ -574,7 +574,7 @@ class _Reader:
             kind, value, line = self.peek()
             if kind == "end":
                 self.fail(module.line, f"module {name} has no endmodule")
-            if value in ("input", "output", "wire"):
+            if value in ("input", "output", "inout", "wire"):
                 self.declaration(module)
             elif value == "assign":
                 self.assign(module)
@@ -725,8 +725,17 @@ def forks(degrees):
 
 
 # ---------------------------------------------------------------- modules of a file
+@dataclass(frozen=True)
+class Netlist:
+    name: str
+    ports: tuple
+    directions: dict      # port: "input", "output" or "inout"
+    wires: tuple          # in order of declaration
+    instances: list       # (cell, instance, {pin: net})
+
+
 def read_modules(path):
-    """{module name: (ports, directions, [(cell, instance, {pin: net})])} of a structural Verilog file."""
+    """{module name: Netlist} of a structural Verilog file."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -741,5 +750,5 @@ def read_modules(path):
             reader.fail(module.assigns[0], f"assign in {name} is not read; use instances")
         instances = [(cell, instance, {pin: net for pin, net, _ in pins})
                      for cell, instance, pins, _ in module.instances]
-        found[name] = (tuple(module.ports), dict(module.directions), instances)
+        found[name] = Netlist(name, tuple(module.ports), dict(module.directions), tuple(module.wires), instances)
     return found

@@ -1,0 +1,39 @@
+/* ---------------------------------------------------------------------------
+ * railpairs_typ.lib  --  Liberty pin loads of the rail pair tests, in pF
+ * ------------------------------------------------------------------------- */
+library (railpairs_typ) {
+  time_unit : "1ns" ;
+  capacitive_load_unit (1, pf) ;
+
+  cell (hdr_inv_1) {
+    pg_pin (VDD) { voltage_name : VDD ; pg_type : primary_power ; }
+    pg_pin (VSS) { voltage_name : VSS ; pg_type : primary_ground ; }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.003 ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+    }
+  }
+
+  cell (hdr_and2_1) {
+    pin (A) {
+      direction : input ;
+      capacitance : 0.005 ;
+    }
+    pin (B) {
+      direction : input ;
+      capacitance : 0.004 ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "A & B" ;
+    }
+  }
+
+  cell (hdr_tap_1) {
+    dont_use : true ;
+  }
+}
