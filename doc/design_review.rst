@@ -349,15 +349,84 @@ time that S and R of a latch are high together.
        longest for 195 ps. In the architecture (Section 4.1) no bench applies
        S and R together, and the models of hdr_rsnor_1 leave that input out.
      - medium
-     - None in this landing. The NOR latch then holds both outputs low (the
-       spacer, finding D3) and resolves to csc1- when S falls, because R
-       stays high, so no pair shows both rails high. The Verilog model
-       turns the input into X only when it outlasts its 201 ps path delay,
-       so a spacer under about 44 ps, or the slow corner's delays, would
-       show X. The covers that the plan gives the slice (RST_F AND-ed into
-       every product of the opposite covers, Reset(csc1) included) put an
-       hdr_and2_1 in the reset path, which delays R by about the OR2's
-       delay, and must be judged by the same figure.
+     - The covers of the slice fold RST_F into every product of the
+       opposite covers, so Reset(csc1) = Ai_T RST_F now passes through
+       hdr_and2_1 and R rises one AND2 delay after Ai_T (176 ps typical).
+       The overlap is then the OR2's fall delay less the AND2's rise delay
+       less the spacer, at most 69 ps. With these covers ``make icarus``
+       shows it in 2 of 13 runs, the longest for 19 ps (doc/demonstrator.rst Section
+       5.6). The NOR latch holds both outputs low while S and R are high
+       (the spacer, finding D3) and resolves to csc1- when S falls, because
+       R stays high, so no pair shows both rails high. The overlap is still
+       outside the legal set of hdr_rsnor_1, so the finding stays open.
      - The latch probes of sim/pipeline_stage_tb.v and the overlap line that
-       ``make icarus`` prints for every run, which exist. The finding stays
-       open as the pending row demonstrator:csc1_overlap.
+       ``make icarus`` prints for every run, which exist. The ring bench of
+       the slice prints the same figure at transistor level
+       (ring_latch_set_reset), 0 ps at all three corners on the extracted
+       slice, where the environment gives Ai a spacer of 193 ps or more
+       (doc/slice.rst Section 6). The finding stays open as the pending row
+       demonstrator:csc1_overlap, because a shorter spacer of Ai is allowed.
+
+6. Findings on the slice
+========================
+
+Findings S1 to S4 of the plan's review of the slice and the block
+(hedgedrail-hv design review, Section 5) are kept below with their covers in
+this repository. S5 belongs to the converter cell, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and whether it exists
+   * - S1
+     - The 2-core times measured at commit 53ee2f9 put the old 49-minute
+       budget at 60.8 min, with no row for the slice configuration and the
+       second place and route of node_cut.
+     - high
+     - Budget rebased on measured 2-core times with a slice row, 52.5 min in
+       all; tests across the cores and batched strike runs.
+     - The README's time table holds the CI runs of the slice landing on 8
+       cores and on 2 cores (taskset), with the slice configuration timed
+       as its own step. It exists; the block's runs are still to come.
+   * - S2
+     - One RST converter for both slices loads RST_T with 8 pins and RST_F
+       with 4, about 24 fF apart before wire, which breaks the 20 fF
+       rail-pair rule.
+     - medium
+     - RST_F is AND-ed into every product of the opposite covers, so each
+       slice loads each rail of RST with four pins.
+     - The folded covers give four pins on each rail (test
+       test_every_latch_takes_four_reset_pins), and ``make slice-loads``
+       checks every pair of the routed slice (hedgedrail/block/railpairs.py):
+       the RST pair is 10.3 fF apart, all 7 pairs within 20 fF
+       (doc/slice.rst Section 7). The check on the block's pairs is not
+       built yet (pending row cdr:rail_balance).
+   * - S3
+     - Ri and Ai need not be low while RST is high. A repeater that powers
+       up in the wrong word gives the Ro latch of the next stage S = R = 1,
+       and the cover check looked only at the 16 codes with Ri and Ai low.
+     - medium
+     - RST forces every latch at all 64 codes, and RST_T falls before RST_F
+       rises.
+     - The cover check at all 64 codes in ``make synth``, which rejects the
+       case tests/cases/pipeline_stage_no_rstf.folded.covers at code
+       100010; the ring bench releases RST_T before RST_F. The Icarus runs
+       of the block with repeaters powered up in the wrong word come with
+       the block (pending row block:two_slices).
+   * - S4
+     - The slice configuration had only two corners, while a configuration
+       of kind analog needs a typical corner and two extremes, and node_cut
+       named a net that the netlist does not have.
+     - medium
+     - Three corners from the start; node_cut cuts the net between the
+       first two AND2 gates of Set(Ro).
+     - signoff/hdr_slice.toml holds mos_tt 3.3 V 25 C, mos_ss 3.0 V 125 C
+       and mos_ff 3.6 V -40 C, passes ``signoff validate`` and runs whole in
+       CI. With RST_F folded in, Set(Ro) is a chain of three AND2 gates, and
+       node_cut removes the wire of set_Ro_t1 between the first two; its lvs
+       fails with set_ro_t1 unmatched (doc/slice.rst Section 8). It exists.

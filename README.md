@@ -59,8 +59,8 @@ naming the one that is missing.
 
 | Command     | Work                                                                  |
 |-------------|-----------------------------------------------------------------------|
-| `make`      | builds every layout and view and the routing trial row, then runs the sign-off |
-| `make test` | builds, checks the controller's state graph and covers, runs the controller in Icarus, runs the project's tests (pytest), prints the pending list, runs the sign-off and compares its strike tables with reports/seu_CORNER.csv |
+| `make`      | builds every layout and view, the routing trial row and the demonstrator slice, then runs the three sign-off configurations |
+| `make test` | builds, checks the controller's state graph and covers, runs the controller in Icarus, places and routes the slice and checks its rail-pair loads, runs the project's tests (pytest), prints the pending list, runs the three sign-off configurations and compares the strike tables of the library's run with reports/seu_CORNER.csv |
 
 The upset study (doc/seu.rst) runs only inside the sign-off, as the benches
 seu_cdr, seu_csr and seu_rep. Three more targets serve it.
@@ -74,16 +74,27 @@ seu_cdr, seu_csr and seu_rep. Three more targets serve it.
 The demonstrator's controller (doc/demonstrator.rst) is synthesised by the
 package hedgedrail.synth. `make synth` checks the committed state graph
 tests/cases/pipeline_stage.sg and covers tests/cases/pipeline_stage.covers,
-derives the covers afresh, and writes the stdRS and complex-gate netlists with
-their fork measure into build/synth. `make synth-files` rewrites the committed
-state graph and covers from the signal transition graph
+and the folded covers tests/cases/pipeline_stage.folded.covers, which carry
+both rails of RST, at all 64 codes of the controller's signals, derives the
+covers afresh, and writes the stdRS and complex-gate netlists with their fork
+measure into build/synth. `make synth-files` rewrites the committed state
+graph, covers and folded covers from the signal transition graph
 tests/cases/pipeline_stage.g. The command
-`python -m hedgedrail.synth check FILE.sg [--covers FILE]` exits 0 only when
-the graph and every cover pass. `make icarus` runs the stdRS netlist in Icarus
+`python -m hedgedrail.synth check FILE.sg [--covers FILE] [--folded FILE]`
+exits 0 only when the graph and every cover pass. `make icarus` runs the stdRS netlist in Icarus
 Verilog with the cells' models (verilog/) and the testbench
 sim/pipeline_stage_tb.v, for seeds 1 to 12 and the directed run of the paper's
 order, and judges every trace against the state graph (doc/demonstrator.rst
 Section 5). It exits 0 only when every run passes.
+
+The demonstrator slice (doc/slice.rst) is the stdRS netlist placed and routed
+in two rows. Three targets build and check it.
+
+| Target               | Work                                                              |
+|----------------------|-------------------------------------------------------------------|
+| `make slice`         | writes the slice's netlist and schematic from the stdRS netlist, places and routes it with flow/slice.tcl, and writes its GDS and LEF into build/slice |
+| `make slice-loads`   | extracts the routed slice and fails when the loads of the two rails of any dual-rail pair differ by more than 20 fF |
+| `make slice-picture` | rewrites doc/slice.png from the routed slice                      |
 
 CI runs `.ci/run`, which installs the missing Debian packages (python3-venv
 among them when `python3 -m venv` cannot make an environment), sets PDK_ROOT and
@@ -100,7 +111,7 @@ none stands in for another.
 | Tool                                   | Use                                      |
 |----------------------------------------|------------------------------------------|
 | signoff                                | the project's sign-off                   |
-| OpenROAD                               | routing trial of a row of every cell     |
+| OpenROAD                               | routing trial row, place and route of the slice |
 | PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2 | layout generation                    |
 | KLayout (Python module klayout)        | GDS post-processing, LEF writer          |
 | ngspice with the kit's PSP models      | characterisation, upset study            |
@@ -108,10 +119,12 @@ none stands in for another.
 | Icarus Verilog                         | Verilog model tests, controller runs     |
 | IHP SG13G2 kit in $PDK_ROOT            | devices, rules, models                   |
 
-The sign-off command `signoff` judges what the project builds, in two
-configurations that both run whole: signoff/hdr_hv.toml for the library and
+The sign-off command `signoff` judges what the project builds, in three
+configurations that all run whole: signoff/hdr_hv.toml for the library,
 signoff/hdr_hv_margin.toml for the write margin of the ratioed cells at the
-skewed process corners. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
+skewed process corners, and signoff/hdr_slice.toml for the demonstrator slice
+(drc, lvs, pex, lef and the ring bench at three corners, and the fault
+node_cut). Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item is listed in signoff/pending with its reason, and nothing is
 signed off while that list holds a row.
 
@@ -169,14 +182,14 @@ The folders of the repository and their content are listed below.
 
 | Folder               | Content                                             |
 |----------------------|-----------------------------------------------------|
-| hedgedrail/          | Python package: layout (template, generators, cell writer), views, characteriser with its process pool, sizing study, upset study, controller synthesis with its Icarus run and trace judge, routing trial netlist and GDS |
+| hedgedrail/          | Python package: layout (template, generators, cell writer), views, characteriser with its process pool, sizing study, upset study, controller synthesis with its Icarus run and trace judge, block (routing trial and slice netlists, GDS writer, rail-pair check, ring bench, layout picture) |
 | sim/                 | Verilog testbench of the controller's Icarus run    |
-| flow/                | OpenROAD script of the routing trial                |
+| flow/                | OpenROAD scripts of the routing trial and the slice |
 | cells/               | schematics                                          |
 | benches/             | ngspice decks of the project's own benches          |
 | lef/, lib/, verilog/ | committed views, each rebuilt and compared in sign-off |
 | reports/             | short CSV reports of the studies, each naming its generator |
 | signoff/             | configuration, copy of the locked limits, pending list |
 | tests/               | pytest; tests/cases for own inputs, tests/faults for fault patches |
-| doc/                 | template, cells, upset study, demonstrator, design review |
+| doc/                 | template, cells, upset study, demonstrator, slice, design review |
 | build/               | everything generated, ignored by git                |
