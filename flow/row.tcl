@@ -1,22 +1,11 @@
 # ---------------------------------------------------------------------------
 # flow/row.tcl  --  place and route the trial row of every row cell
 # ---------------------------------------------------------------------------
-proc setting {name default} {
-  if {[info exists ::env($name)] && $::env($name) ne ""} {
-    return $::env($name)
-  }
-  return $default
-}
-
-proc timed {step body} {
-  set start [clock milliseconds]
-  uplevel 1 $body
-  puts [format "row step %s: %.1f s" $step [expr {([clock milliseconds] - $start) / 1000.0}]]
-}
+set flow row
+source [file join [file dirname [info script]] common.tcl]
 
 if {![info exists ::env(PDK_ROOT)]} {
-  puts stderr "row: PDK_ROOT is not set"
-  exit 1
+  fail "PDK_ROOT is not set"
 }
 set tech_lef  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set site_lef  [setting ROW_SITE    lef/hdr_hv_site.lef]
@@ -36,15 +25,7 @@ set_thread_count $threads
 
 # ---------------------------------------------------------------- read
 timed read {
-  read_lef $tech_lef
-  read_lef $site_lef
-  foreach path [lsort [glob -directory $lef_dir *.lef]] {
-    if {[file tail $path] ne [file tail $site_lef]} {
-      read_lef $path
-    }
-  }
-  read_verilog $netlist
-  link_design $design
+  read_design $tech_lef $site_lef $lef_dir $netlist $design
 }
 
 set block [ord::get_db_block]
@@ -66,13 +47,7 @@ timed floorplan {
 }
 
 # ---------------------------------------------------------------- tracks
-# Vertical tracks sit at 0.24 + 0.48 k, two per 0.96 um site and symmetric
-# about its centre, so a cell mirrored in x sees the same grid. Horizontal
-# tracks sit at 0.21 + 0.42 k, fourteen per 5.88 um row and none on a row
-# edge, so the grid is the same in a row flipped in y.
-foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
-}
+template_tracks
 
 # ---------------------------------------------------------------- placement
 # Taps go to the row ends, logic cells side by side between them and the
@@ -90,8 +65,7 @@ proc row_order {block} {
     }
   }
   if {[llength $taps] != 2} {
-    puts stderr "row: the netlist holds [llength $taps] tap cells, and the row needs two"
-    exit 1
+    fail "the netlist holds [llength $taps] tap cells, and the row needs two"
   }
   set by_name {{a b} {string compare [$a getName] [$b getName]}}
   set order [list [lindex $taps 0]]
@@ -130,8 +104,7 @@ timed supplies {
   foreach {net bottom_um top_um} {VSS 0.0 1.22 VDD 4.66 5.88} {
     set bterm [$block findBTerm $net]
     if {$bterm eq "NULL"} {
-      puts stderr "row: the netlist has no port $net"
-      exit 1
+      fail "the netlist has no port $net"
     }
     [$block findNet $net] setSpecial
     set pin [odb::dbBPin_create $bterm]
@@ -160,25 +133,7 @@ timed detailed_route {
 }
 
 # ---------------------------------------------------------------- results
-# The report is read and its count checked against the router's own, so a
-# missing or unread report never counts as clean.
-if {![file exists $out_dir/row.drc.rpt]} {
-  puts stderr "row: the router wrote no DRC report ($out_dir/row.drc.rpt)"
-  exit 1
-}
-set violations 0
-set report [open $out_dir/row.drc.rpt]
-foreach line [split [read $report] "\n"] {
-  if {[string match "violation type:*" [string trim $line]]} {
-    incr violations
-  }
-}
-close $report
-if {$violations != [detailed_route_num_drvs]} {
-  puts stderr "row: the DRC report lists $violations violations, the router counts [detailed_route_num_drvs]"
-  exit 1
-}
-puts "router DRC count: $violations"
+set violations [router_violations $out_dir/row.drc.rpt]
 
 # ---------------------------------------------------------------- pin access
 proc wire_parts {net} {
@@ -316,6 +271,5 @@ timed write {
 
 # The database is written first so that a faulty route can be inspected.
 if {$violations > 0} {
-  puts stderr "row: the router left $violations DRC violations ($out_dir/row.drc.rpt)"
-  exit 1
+  fail "the router left $violations DRC violations ($out_dir/row.drc.rpt)"
 }

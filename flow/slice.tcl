@@ -1,23 +1,8 @@
 # ---------------------------------------------------------------------------
 # flow/slice.tcl  --  place and route the demonstrator slice in two rows
 # ---------------------------------------------------------------------------
-proc setting {name default} {
-  if {[info exists ::env($name)] && $::env($name) ne ""} {
-    return $::env($name)
-  }
-  return $default
-}
-
-proc timed {step body} {
-  set start [clock milliseconds]
-  uplevel 1 $body
-  puts [format "slice step %s: %.1f s" $step [expr {([clock milliseconds] - $start) / 1000.0}]]
-}
-
-proc fail {message} {
-  puts stderr "slice: $message"
-  exit 1
-}
+set flow slice
+source [file join [file dirname [info script]] common.tcl]
 
 if {![info exists ::env(PDK_ROOT)]} {
   fail "PDK_ROOT is not set"
@@ -45,15 +30,7 @@ set_thread_count $threads
 
 # ---------------------------------------------------------------- read
 timed read {
-  read_lef $tech_lef
-  read_lef $site_lef
-  foreach path [lsort [glob -directory $lef_dir *.lef]] {
-    if {[file tail $path] ne [file tail $site_lef]} {
-      read_lef $path
-    }
-  }
-  read_verilog $netlist
-  link_design $design
+  read_design $tech_lef $site_lef $lef_dir $netlist $design
 }
 
 set block [ord::get_db_block]
@@ -100,11 +77,7 @@ if {$orients ne {R0 MX}} {
 }
 
 # ---------------------------------------------------------------- tracks
-# Tracks of the routing trial: vertical at 0.24 + 0.48 k, horizontal at
-# 0.21 + 0.42 k, none on a row edge.
-foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
-}
+template_tracks
 
 # ---------------------------------------------------------------- taps
 timed taps {
@@ -212,23 +185,7 @@ timed detailed_route {
 }
 
 # ---------------------------------------------------------------- results
-# The router's report is read and its count checked against the router's own,
-# so a missing or unread report never counts as clean.
-if {![file exists $out_dir/$design.drc.rpt]} {
-  fail "the router wrote no DRC report ($out_dir/$design.drc.rpt)"
-}
-set violations 0
-set report [open $out_dir/$design.drc.rpt]
-foreach line [split [read $report] "\n"] {
-  if {[string match "violation type:*" [string trim $line]]} {
-    incr violations
-  }
-}
-close $report
-if {$violations != [detailed_route_num_drvs]} {
-  fail "the DRC report lists $violations violations, the router counts [detailed_route_num_drvs]"
-}
-puts "router DRC count: $violations"
+set violations [router_violations $out_dir/$design.drc.rpt]
 
 # Every signal net with more than one terminal must carry a wire.
 set unrouted {}

@@ -8,6 +8,8 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from ..characterise.errors import CharacteriseError
+from ..characterise.netlist import logical_lines
 from ..synth.model import SynthError
 from ..synth.netlist import read_modules
 from ..views import liberty
@@ -140,18 +142,10 @@ def spice_value(text):
 
 def spice_lines(text, source):
     """(line number, words) of each element or control line, continuations joined."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise RailPairsError(f"{source}:{number}: a continuation with no line before it")
-            joined[-1][1].extend(line[1:].split())
-            continue
-        joined.append((number, line.split()))
-    return joined
+    try:
+        return logical_lines(text)
+    except CharacteriseError as error:
+        raise RailPairsError(f"{source}: {error}") from None
 
 
 def read_extracted(path, module):

@@ -18,7 +18,7 @@ class Netlist:
     devices: int
 
 
-def _lines(text):
+def logical_lines(text):
     """(line number, words) of each logical line, continuations joined."""
     joined = []
     for number, raw in enumerate(text.splitlines(), 1):
@@ -56,7 +56,7 @@ def read_netlist(path, cell):
         raise CharacteriseError(f"no netlist {path} for {cell.name}; run 'signoff extract' first")
 
     found, body, ended = None, [], False
-    for number, words in _lines(path.read_text(errors="replace")):
+    for number, words in logical_lines(path.read_text(errors="replace")):
         keyword = words[0].lower()
         if keyword == ".subckt":
             if found is not None:

@@ -703,15 +703,17 @@ def fork_degrees(verilog_text, inputs_of=None, source="netlist"):
     return degrees
 
 
-def fork_degrees_of_file(path, inputs_of=None):
-    path = Path(path)
+def _text_of(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise SynthError(f"{path}: no such file") from None
     except (UnicodeDecodeError, IsADirectoryError):
         raise SynthError(f"{path}: not a text file") from None
-    return fork_degrees(text, inputs_of, str(path))
+
+
+def fork_degrees_of_file(path, inputs_of=None):
+    return fork_degrees(_text_of(path), inputs_of, str(path))
 
 
 def fork_measure(degrees):
@@ -736,14 +738,7 @@ class Netlist:
 
 def read_modules(path):
     """{module name: Netlist} of a structural Verilog file."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SynthError(f"{path}: no such file") from None
-    except (UnicodeDecodeError, IsADirectoryError):
-        raise SynthError(f"{path}: not a text file") from None
-    reader = _Reader(text, str(path))
+    reader = _Reader(_text_of(path), str(path))
     found = {}
     for name, module in reader.modules().items():
         if module.assigns:
