@@ -200,7 +200,7 @@ it gives 3.96 ns against 3.83 ns for the schematic over the cells' extracted
 netlists (3.3 percent). Both must agree within 25 percent, which a factor of 2
 fails. A single missing stage does not fail it: the slowest arc (Ro_latch S to
 Q) is 11 percent of the loop, so the test that asks for it is kept as an
-expected failure and listed as a miss.
+expected failure and listed in signoff/pending (slice:liberty_stage).
 
 The loop with the extracted wire loads is listed below (``python -m
 hedgedrail.block.ring --liberty lib/hdr_hv_typ_3p30V_25C.lib --extracted
