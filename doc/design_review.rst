@@ -390,9 +390,12 @@ this repository. S5 belongs to the converter cell, which is not built yet.
      - high
      - Budget rebased on measured 2-core times with a slice row, 52.5 min in
        all; tests across the cores and batched strike runs.
-     - The README's time table holds the CI runs of the slice landing on 8
-       cores and on 2 cores (taskset), with the slice configuration timed
-       as its own step. It exists; the block's runs are still to come.
+     - The README's time table holds the CI runs of the slice landing,
+       608 s on 8 cores (commit e166f5b) and 1364 s on 2 cores under taskset
+       (commit 6a7abfa), with the slice configuration timed as its own step:
+       341 s on 2 cores, 0.7 min over its 5 min row, with the whole run 29.8
+       min under the 52.5 min budget. It exists; the block's runs are still
+       to come.
    * - S2
      - One RST converter for both slices loads RST_T with 8 pins and RST_F
        with 4, about 24 fF apart before wire, which breaks the 20 fF

@@ -134,10 +134,10 @@ ss_3p00V_125C   ss       3.0 V   125 C
 ff_3p60V_m40C   ff       3.6 V   -40 C
 ==============  =======  ======  ===========
 
-The checks of the configuration and their results are listed below, from
-``signoff run signoff/hdr_slice.toml`` on the tree of commit 6661e42
-(8 cores, 3 min 46 s, SIGNOFF PASS); CI repeats the run whole after the
-library and margin configurations.
+The checks of the configuration and their results are listed below, from the
+CI runs of commits e166f5b (8 cores, 214 s) and 6a7abfa (2 cores, 341 s), which
+both ended SIGNOFF PASS with the same figures. CI runs the configuration whole
+after the library and margin configurations.
 
 =========  ======  ===============================================================
 Check      Result  Content
@@ -176,7 +176,7 @@ any port pair (Ri, Ai, RST, Ro, Ao) are above VDD / 2, found between samples
 by linear interpolation. The bench also prints the longest stretch in which
 S and R of one latch are above VDD / 2 together, the figure of finding I1
 (doc/design_review.rst Section 5). The figures on the extracted slice, from
-the run of Section 5, are listed below.
+the CI runs of Section 5, are listed below.
 
 =============================  =============  ==============  ==============
 Figure                         tt_3p30V_25C   ss_3p00V_125C   ff_3p60V_m40C
@@ -239,8 +239,8 @@ cells' rail buffers otherwise hold both rails above VDD / 2 for a while
 (``signoff extract``) and runs hedgedrail/block/railpairs.py. Each rail's load
 is the sum of the input pin capacitances of the typical Liberty on its net
 and the capacitance of every extracted capacitor with a terminal on it. The
-figures of every pair, from the extraction of Section 5, are listed below in
-fF.
+figures of every pair, from ``make slice-loads`` in the CI run of commit
+e166f5b, are listed below in fF.
 
 ======  ======  =======  =======  ======  =======  =======  ==========
 Pair    T pin   T wire   T total  F pin   F wire   F total  Difference
@@ -267,6 +267,6 @@ The fault node_cut (tests/faults/node_cut.patch) deletes the routed wire of
 set_Ro_t1, the net from the first to the second hdr_and2_1 of Set(Ro), in a
 copy of flow/slice.tcl after the router's checks. Its entry in
 signoff/hdr_slice.toml places and routes the copy's slice again and writes its
-GDS, and lvs must fail. In the run of Section 5 it failed with set_ro_t1
+GDS, and lvs must fail. In the CI runs of Section 5 it failed with set_ro_t1
 unmatched in the schematic and the two severed pieces unmatched in the
 layout.
