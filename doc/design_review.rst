@@ -433,3 +433,90 @@ this repository. S5 belongs to the converter cell, which is not built yet.
        CI. With RST_F folded in, Set(Ro) is a chain of three AND2 gates, and
        node_cut removes the wire of set_Ro_t1 between the first two; its lvs
        fails with set_ro_t1 unmatched (doc/slice.rst Section 8). It exists.
+
+7. Review of the slice
+======================
+
+The slice's datasheet, LEF, sign-off configuration and folded covers went,
+with the statement of work and the plan, to one fresh reviewer, who worked
+cases by reading and by runs of its own: OpenROAD routes of two stacked
+slice abstracts and a power grid over them, and ngspice rings of the slice
+schematic with wiring faults. The reviewer's schematic runs carry no wiring
+capacitance. The findings are kept below with the fix made in this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and whether it exists
+   * - L1
+     - Two slice abstracts stacked at the 11.76 um pitch, the lower slice's
+       Ro and Ai wired to the upper slice's Ri and Ao: with those pins on the
+       shared edge under an obstruction of Metal1 to Metal3, the router left
+       55 shorts, all at the shared edge. With a 5.88 um gap it routed clean.
+     - high
+     - Every signal pin moved to the left edge on Metal3 tracks, Ri and Ao in
+       the lower row, Ro and Ai in the upper row, RST over the VDD rail.
+     - flow/stack.tcl and test_stacked_slices_route_to_each_other: 0 router
+       violations. The same stack with the first abstract did not finish in
+       300 s. It exists.
+   * - L2
+     - The abstract marked VDD and VSS as USE SIGNAL, so OpenROAD took them
+       for signal nets and pdngen refused the slice (PDN-0006). Nothing joins
+       the two VSS rails inside the slice.
+     - medium
+     - VDD is USE POWER and VSS USE GROUND. The datasheet states that a
+       block joins the rails through row cells that abut the slice's ends,
+       because the obstruction leaves no room for vias over the slice.
+     - The committed LEF, compared by rebuilt. The block's own power grid and
+       lvs come with the block (pending row block:two_slices).
+   * - L3
+     - The schematic and the layout both come from the slice writer, so a pin
+       swapped there passes lvs. The OA21 of Reset(Ao) with Ri_F and csc0_F
+       exchanged left the ring unchanged (49 cycles, 4.08 ns, 0 ps) while it
+       breaks the handshake with a slow previous stage.
+     - medium
+     - The writer evaluates the netlist at all 64 codes with RST high and low
+       and refuses one whose latch pins differ from the folded covers. The
+       latch figure (S and R together) became a spec row with max 0.
+     - tests/test_slice.py: the committed schematic passes, and three
+       rewirings (the review's two and RST_F replaced in Reset(csc1)) are
+       refused; ring_latch_set_reset holds at 0 ps at every corner. It
+       exists.
+   * - L4
+     - One converter driving the RST pair of both slices added up to 20.6 fF
+       of difference with the first routing (10.3 fF per slice), over the
+       20 fF rule before any block wire.
+     - low
+     - None in the slice beyond the re-route of L1, which left 5.2 fF per
+       slice, about 10.4 fF for two. The block's check decides.
+     - ``make slice-loads`` prints the RST pair in every CI run; the block's
+       check is pending (cdr:rail_balance).
+   * - L5
+     - Every arc of the ring's loop is a rising output, and the AND2 rise
+       and fall delays are close, so the 25 % cycle-time band cannot see a
+       gate's rise and fall exchanged (0.5 % change). The energy figure had
+       no second check at all.
+     - medium
+     - The Liberty event run now also gives the energy per cycle (10 % band)
+       and the spacer of each pair (25 % band), and the latch's rise and fall
+       exchanged makes the Ro spacer negative.
+     - tests/test_ring.py. The gate-edge exchange is an expected failure and
+       the pending row slice:edge_swap.
+   * - L6
+     - No shortest reset is given. A repeater that powered up in the wrong
+       word must clear its pair before RST_F rises, about 0.8 ns at the
+       typical and 1.2 ns at the slow corner by the reviewer's estimate.
+     - low
+     - The datasheet states what the ring applies (5 ns) and that nothing
+       shorter is shown.
+     - Pending row slice:reset_width, for the block's runs.
+
+The reviewer found sound: the pin tracks, the floorplan sums, the cell
+counts, the folded covers at all 64 codes, the 20 fF rule's margin (a 20 fF
+difference still left a 108 ps spacer at the fast corner), the consistency of
+the ring figures, and node_cut as an lvs fault.

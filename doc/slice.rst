@@ -44,42 +44,40 @@ tie cell and its output open.
 2. Ports
 ========
 
-The ports leave the slice as listed below. The handshake with the previous
-stage (Ri in, Ao out) leaves through the lower edge at the left end, and the
-handshake with the next stage (Ro out, Ai in) through the upper edge at the
-right end, each pin a 0.20 x 0.52 um Metal2 strip centred on a vertical track
-(0.24 + 0.48 k um). Two stacked slices therefore never have pins on the same
-track of their shared edge. The reset pair leaves through the left edge on
-Metal3 tracks of the lower row (0.21 + 0.42 k um). Coordinates are in um from
-the lower left corner.
+Every signal port leaves through the left edge of the slice as a
+0.52 x 0.20 um Metal3 strip centred on a horizontal track (0.21 + 0.42 k um).
+The handshake with the previous stage (Ri in, Ao out) is in the lower row, the
+handshake with the next stage (Ro out, Ai in) in the upper row, and the reset
+pair over the shared VDD rail. A block therefore places the joining cells to
+the left of a column of stacked slices, and two stacked slices never have a
+pin on the same track. The ports are listed below, y in um from the lower
+edge.
 
-=========  =========  ======  ===========  ==========  ========================
-Port       Direction  Layer   x            y           Edge
-=========  =========  ======  ===========  ==========  ========================
-Ri_T       in         Metal2  2.16         0 to 0.52   lower
-Ri_F       in         Metal2  3.12         0 to 0.52   lower
-Ao_T       out        Metal2  4.08         0 to 0.52   lower
-Ao_F       out        Metal2  5.04         0 to 0.52   lower
-Ai_T       in         Metal2  74.64        11.24 to    upper
-                                           11.76
-Ai_F       in         Metal2  75.60        11.24 to    upper
-                                           11.76
-Ro_T       out        Metal2  76.56        11.24 to    upper
-                                           11.76
-Ro_F       out        Metal2  77.52        11.24 to    upper
-                                           11.76
-RST_T      in         Metal3  0 to 0.52    2.31        left
-RST_F      in         Metal3  0 to 0.52    3.15        left
-VSS        supply     Metal1  0 to 79.68   0 to 1.22   lower rail
-                                           and 10.54
-                                           to 11.76    and upper rail
-VDD        supply     Metal1  0 to 79.68   4.66 to     shared middle rail
-                                           7.10
-=========  =========  ======  ===========  ==========  ========================
+=========  =========  ======  ========  =====  ===================
+Port       Direction  Layer   y         Track  Row
+=========  =========  ======  ========  =====  ===================
+Ri_T       in         Metal3  1.47      3      lower
+Ri_F       in         Metal3  2.31      5      lower
+Ao_T       out        Metal3  3.15      7      lower
+Ao_F       out        Metal3  3.99      9      lower
+RST_T      in         Metal3  5.25      12     over the VDD rail
+RST_F      in         Metal3  6.09      14     over the VDD rail
+Ro_T       out        Metal3  7.35      17     upper
+Ro_F       out        Metal3  8.19      19     upper
+Ai_T       in         Metal3  9.03      21     upper
+Ai_F       in         Metal3  9.87      23     upper
+VDD        power      Metal1  4.66 to   -      shared middle rail
+                              7.10
+VSS        ground     Metal1  0 to      -      lower and upper
+                              1.22 and         edge rails
+                              10.54 to
+                              11.76
+=========  =========  ======  ========  =====  ===================
 
-The two VSS rails meet only through the substrate inside the slice. The level
-above joins them, as it joins the rails of a row cell, and the sign-off
-configuration says so (joined = VSS).
+The supply pins run the whole width of the slice, so the rails of row cells
+placed against either end abut into them. The two VSS rails meet only through
+the substrate inside the slice. The level above joins them, as it joins the
+rails of a row cell, and the sign-off configuration says so (joined = VSS).
 
 3. Floorplan
 ============
@@ -102,10 +100,20 @@ violation, when its report and its own count disagree, or when a signal net
 of two or more terminals has no wire. hedgedrail/block/gds.py writes the GDS
 with KLayout from the DEF and the cells' GDS, and labels every pin.
 
-The LEF view lef/hdr_slice.lef is OpenROAD's abstract (CLASS BLOCK, the pins
-of Section 2, and Metal1 to Metal3 obstructed over the whole slice). A block
-reaches the slice only at its edge pins. The committed LEF and schematic are
-compared with the ones just built in every sign-off run (rebuilt).
+The LEF view lef/hdr_slice.lef is OpenROAD's abstract: CLASS BLOCK, the pins
+of Section 2 with VDD as USE POWER and VSS as USE GROUND, and Metal1 to Metal3
+obstructed over the whole slice. A block reaches the signal pins from the
+left, and its power grid joins the slice rails through the row cells that
+abut the slice's ends, because the obstruction leaves no room for vias onto
+the rails over the slice. flow/stack.tcl stacks two abstracts at the 11.76 um
+pitch with a 9.6 um strip on their left, wires the lower slice's Ro and Ai to
+the upper slice's Ri and Ao, and routes them on Metal2 to Metal4; the test
+test_stacked_slices_route_to_each_other requires 0 router violations. With
+the handshake pins on the lower and upper edges, as first drawn, the same
+stack did not route (review finding L1, doc/design_review.rst Section 7).
+
+The committed LEF and schematic are compared with the ones just built in
+every sign-off run (rebuilt).
 
 4. Schematic
 ============
@@ -114,10 +122,18 @@ cells/hdr_slice.spice is written by ``python -m hedgedrail.block.slice`` from
 the stdRS netlist that ``make synth`` writes, with the cells' schematics
 (cells/CELL.spice) as subcircuits, and never from the layout. Tap and fill
 cells hold no devices and are left out. The same run writes the slice's
-gate-level netlist for OpenROAD, with the four taps added. The writer refuses
-a netlist whose module lacks the slice's ports, a cell that is not a logic
-cell of the catalogue, an instance with a pin left out, and a cell schematic
-whose ports differ from the catalogue.
+gate-level netlist for OpenROAD, with the four taps added.
+
+Before it writes either file, the writer evaluates the netlist's gates from
+the catalogue functions at all 64 codes of (Ri, Ai, Ro, Ao, csc0, csc1), with
+RST high and low, and requires the S and R pin of every latch to equal its
+folded cover (tests/cases/pipeline_stage.folded.covers). lvs then holds the
+layout to the same netlist. A pin swapped in the writer or in a cover gate,
+which both the schematic and the layout would carry and the ring bench need
+not show, is refused with the latch, the pin and the first code. The writer
+also refuses a netlist whose module lacks the slice's ports, a cell that is
+not a logic cell of the catalogue, an instance with a pin left out, and a
+cell schematic whose ports differ from the catalogue.
 
 5. Sign-off
 ===========
@@ -135,9 +151,9 @@ ff_3p60V_m40C   ff       3.6 V   -40 C
 ==============  =======  ======  ===========
 
 The checks of the configuration and their results are listed below, from the
-CI runs of commits e166f5b (8 cores, 214 s) and 6a7abfa (2 cores, 341 s), which
-both ended SIGNOFF PASS with the same figures. CI runs the configuration whole
-after the library and margin configurations.
+CI runs named in the README's time table (Section 4), which ended SIGNOFF
+PASS. CI runs the configuration whole after the library and margin
+configurations.
 
 =========  ======  ===============================================================
 Check      Result  Content
@@ -150,7 +166,8 @@ pex        pass    the extracted netlist that the ring bench simulates
 lef        pass    size, pins on their own nets' metal, all metal under a pin
                    or obstruction
 rebuilt    pass    committed schematic and LEF equal to the ones just built
-spec       pass    ring_cycles and ring_both_high at all three corners
+spec       pass    ring_cycles, ring_both_high and ring_latch_set_reset at all
+                   three corners
 faults     pass    node_cut caught by lvs (Section 8)
 =========  ======  ===============================================================
 
@@ -173,61 +190,84 @@ RST_F crosses VDD / 2; a cycle still under way at the end of the window
 counts. The cycle time and the energy per cycle run from the second crossing
 to the last. The both-high time is the longest stretch in which both rails of
 any port pair (Ri, Ai, RST, Ro, Ao) are above VDD / 2, found between samples
-by linear interpolation. The bench also prints the longest stretch in which
-S and R of one latch are above VDD / 2 together, the figure of finding I1
-(doc/design_review.rst Section 5). The figures on the extracted slice, from
-the CI runs of Section 5, are listed below.
+by linear interpolation. The latch figure is the longest stretch in which S
+and R of one latch are above VDD / 2 together, which hdr_rsnor_1 does not
+allow (finding I1, doc/design_review.rst Section 5). The figures on the
+extracted slice are listed below, from ``signoff run signoff/hdr_slice.toml``
+on the slice with its pins on the left edge; CI repeats them.
 
 =============================  =============  ==============  ==============
 Figure                         tt_3p30V_25C   ss_3p00V_125C   ff_3p60V_m40C
 =============================  =============  ==============  ==============
-cycles in 200 ns (min 10)      44             28              62
+cycles in 200 ns (min 10)      44             28              63
 both rails high, ps (max 0)    0              0               0
-cycle time, ns                 4.62           7.23            3.26
-energy per cycle, pJ           7.96           6.39            9.88
 latch S and R together, ps     0              0               0
-shortest spacer of a pair, ps  284 (Ro)       344 (Ri)        193 (Ai)
+(max 0)
+cycle time, ns                 4.56           7.16            3.21
+energy per cycle, pJ           7.75           6.24            9.61
+shortest spacer of a pair, ps  225 (Ai)       255 (Ri)        142 (Ai)
 =============================  =============  ==============  ==============
 
-The cycle time is compared with the Liberty in tests/test_ring.py. A timed
+The bench's figures are not simulated again by sign-off, so tests/test_ring.py
+compares each kind with a second calculation at the typical corner. A timed
 event run of the slice's gate-level netlist and the same environment
-(hedgedrail/block/eventsim.py), with each arc's delay and transition
-interpolated in the typical Liberty's tables at its load, finds the loop of
-6 latch and 11 gate arcs listed below, Ro_T rise to Ro_T rise. With each net's
-wire capacitance from the slice's extraction it gives 4.80 ns against the
-bench's 4.62 ns on the extracted slice (3.8 percent). Without wire capacitance
-it gives 3.96 ns against 3.83 ns for the schematic over the cells' extracted
-netlists (3.3 percent). Both must agree within 25 percent, which a factor of 2
-fails. A single missing stage does not fail it: the slowest arc (Ro_latch S to
-Q) is 11 percent of the loop, so the test that asks for it is kept as an
-expected failure and listed in signoff/pending (slice:liberty_stage).
+(hedgedrail/block/eventsim.py) takes each arc's delay, transition and
+internal energy from the typical Liberty's tables at its input slew and load,
+with each net's wire capacitance from the slice's extraction, and charges
+C V^2 to the driving gate's supply on every rising output. The comparisons
+are listed below.
 
-The loop with the extracted wire loads is listed below (``python -m
-hedgedrail.block.ring --liberty lib/hdr_hv_typ_3p30V_25C.lib --extracted
-build/extracted/hdr_slice.spice``). Loads hold the pin and wire capacitance
-of the driven net.
+==========================  ===========  ===========  ==========  ===========
+Figure                      ngspice      Liberty run  Difference  Band
+==========================  ===========  ===========  ==========  ===========
+cycle time                  4.564 ns     4.795 ns     5.1 %       25 %
+energy per cycle            7.754 pJ     8.005 pJ     3.2 %       10 %
+shortest Ri spacer          246.8 ps     239.6 ps     2.9 %       25 %
+shortest Ai spacer          225.0 ps     219.5 ps     2.4 %       25 %
+shortest Ro spacer          253.7 ps     251.9 ps     0.7 %       25 %
+shortest Ao spacer          266.4 ps     271.2 ps     1.8 %       25 %
+==========================  ===========  ===========  ==========  ===========
+
+The cycle time also agrees on the schematic over the cells' extracted
+netlists, without wiring (3.83 ns against 3.96 ns). A factor of 2 fails every
+row. The energy band fails a charge term of C V^2 / 2 in place of C V^2, and a
+Liberty run with the latch's rise and fall tables exchanged gives a negative
+Ro spacer, which fails its row. The Liberty holds no energy for an input edge
+that moves no output (26 per cycle, about 0.2 pJ by a separate run of the
+cells), which the Liberty figure leaves out. The cycle count must match the
+cycle time within one cycle. A single missing stage does not fail the
+cycle-time band: the slowest arc (Ro_latch S to Q) is 11 percent of the loop,
+so the test that asks for it is kept as an expected failure and listed in
+signoff/pending (slice:liberty_stage).
+
+The loop of the Liberty run is listed below, Ro_T rise to Ro_T rise
+(``python -m hedgedrail.block.ring --liberty lib/hdr_hv_typ_3p30V_25C.lib
+--extracted build/extracted/hdr_slice.spice``). Loads hold the pin and wire
+capacitance of the driven net. Every arc of the loop is a rising output, so
+an exchange of rise and fall in a gate's tables moves the cycle time little;
+only the latch edges are held by the spacer rows.
 
 ==================  ===========  ========  =============  =========  ===========
 Gate                Cell         Arc       Net, edge      Load (fF)  Delay (ns)
 ==================  ===========  ========  =============  =========  ===========
-set_Ao_t1_and2      hdr_and2_1   A to Y    set_Ao_t1 up   8.46       0.168
-set_Ao_and2         hdr_and2_1   A to Y    set_Ao up      9.19       0.161
-Ao_latch            hdr_rsnor_1  S to Q    Ao_T up        30.03      0.515
-reset_csc0_t1_and2  hdr_and2_1   B to Y    reset_csc0_t1  8.59       0.160
+set_Ao_t1_and2      hdr_and2_1   A to Y    set_Ao_t1 up   8.46       0.169
+set_Ao_and2         hdr_and2_1   A to Y    set_Ao up      9.14       0.161
+Ao_latch            hdr_rsnor_1  S to Q    Ao_T up        33.97      0.539
+reset_csc0_t1_and2  hdr_and2_1   B to Y    reset_csc0_t1  8.91       0.162
                                            up
-reset_csc0_and2     hdr_and2_1   A to Y    reset_csc0 up  19.45      0.224
-csc0_latch          hdr_rsnor_1  R to QN   csc0_F up      18.31      0.452
-reset_Ro_ao21       hdr_ao21_1   A1 to Y   reset_Ro up    11.51      0.199
-Ro_latch            hdr_rsnor_1  R to QN   Ro_F up        32.43      0.531
-ring_Ai_F           hdr_or2_1    A to Y    Ai_F up        19.14      0.197
-set_csc1_or2        hdr_or2_1    A to Y    set_csc1 up    9.51       0.144
-csc1_latch          hdr_rsnor_1  S to Q    csc1_T up      9.00       0.386
-set_csc0_ao21       hdr_ao21_1   A2 to Y   set_csc0 up    10.61      0.181
-csc0_latch          hdr_rsnor_1  S to Q    csc0_T up      18.90      0.448
-set_Ro_t1_and2      hdr_and2_1   B to Y    set_Ro_t1 up   8.46       0.159
-set_Ro_t2_and2      hdr_and2_1   A to Y    set_Ro_t2 up   9.00       0.159
-set_Ro_and2         hdr_and2_1   A to Y    set_Ro up      10.21      0.168
-Ro_latch            hdr_rsnor_1  S to Q    Ro_T up        35.34      0.548
+reset_csc0_and2     hdr_and2_1   A to Y    reset_csc0 up  15.57      0.201
+csc0_latch          hdr_rsnor_1  R to QN   csc0_F up      19.76      0.457
+reset_Ro_ao21       hdr_ao21_1   A1 to Y   reset_Ro up    15.07      0.222
+Ro_latch            hdr_rsnor_1  R to QN   Ro_F up        31.17      0.526
+ring_Ai_F           hdr_or2_1    A to Y    Ai_F up        8.90       0.135
+set_csc1_or2        hdr_or2_1    A to Y    set_csc1 up    9.59       0.142
+csc1_latch          hdr_rsnor_1  S to Q    csc1_T up      10.03      0.392
+set_csc0_ao21       hdr_ao21_1   A2 to Y   set_csc0 up    9.75       0.177
+csc0_latch          hdr_rsnor_1  S to Q    csc0_T up      16.92      0.435
+set_Ro_t1_and2      hdr_and2_1   B to Y    set_Ro_t1 up   8.47       0.158
+set_Ro_t2_and2      hdr_and2_1   A to Y    set_Ro_t2 up   9.33       0.161
+set_Ro_and2         hdr_and2_1   A to Y    set_Ro up      10.62      0.170
+Ro_latch            hdr_rsnor_1  S to Q    Ro_T up        41.81      0.588
 ==================  ===========  ========  =============  =========  ===========
 
 7. Rail-pair loads
@@ -239,26 +279,27 @@ cells' rail buffers otherwise hold both rails above VDD / 2 for a while
 (``signoff extract``) and runs hedgedrail/block/railpairs.py. Each rail's load
 is the sum of the input pin capacitances of the typical Liberty on its net
 and the capacitance of every extracted capacitor with a terminal on it. The
-figures of every pair, from ``make slice-loads`` in the CI run of commit
-e166f5b, are listed below in fF.
+figures of every pair are listed below in fF; CI prints them in every run.
 
 ======  ======  =======  =======  ======  =======  =======  ==========
 Pair    T pin   T wire   T total  F pin   F wire   F total  Difference
 ======  ======  =======  =======  ======  =======  =======  ==========
-Ri      5.77    15.14    20.91    6.58    14.65    21.22    0.31
-Ai      6.46    15.59    22.05    6.46    12.68    19.14    2.91
-RST     25.41   12.79    38.20    23.06   25.42    48.49    10.28
-Ro      12.91   15.97    28.89    11.56   14.41    25.97    2.92
-Ao      5.77    17.81    23.57    6.46    21.97    28.42    4.85
-csc0    11.53   7.37     18.90    11.33   6.98     18.31    0.59
-csc1    5.54    3.47     9.01     5.54    2.77     8.31     0.69
+Ri      5.77    9.52     15.29    6.58    11.96    18.53    3.25
+Ai      6.46    4.85     11.31    6.46    2.44     8.90     2.41
+RST     25.41   11.21    36.62    23.06   18.75    41.82    5.20
+Ro      12.91   22.44    35.35    11.56   13.16    24.71    10.64
+Ao      5.77    21.74    27.51    6.46    18.33    24.78    2.73
+csc0    11.53   5.38     16.92    11.33   8.42     19.76    2.84
+csc1    5.54    4.49     10.03    5.54    3.49     9.03     1.00
 ======  ======  =======  =======  ======  =======  =======  ==========
 
 Every pair is within 20 fF. The outputs Ro and Ao carry only the slice's own
-loads here, and the block must add what it hangs on them. The Liberty pin
-capacitance already holds each cell's own wiring on the pin, which the flat
-extraction counts again (at most 4.5 fF on a rail, 1.1 fF of difference on
-RST). A coupling capacitor between the two rails of a pair counts on both.
+loads here, and the block must add what it hangs on them. One converter
+driving the reset pair of two slices would see about 10.4 fF of difference
+before the block's own wiring. The Liberty pin capacitance already holds each
+cell's own wiring on the pin, which the flat extraction counts again (at most
+4.5 fF on a rail). A coupling capacitor between the two rails of a pair counts
+on both.
 
 8. Fault node_cut
 =================
@@ -267,6 +308,21 @@ The fault node_cut (tests/faults/node_cut.patch) deletes the routed wire of
 set_Ro_t1, the net from the first to the second hdr_and2_1 of Set(Ro), in a
 copy of flow/slice.tcl after the router's checks. Its entry in
 signoff/hdr_slice.toml places and routes the copy's slice again and writes its
-GDS, and lvs must fail. In the CI runs of Section 5 it failed with set_ro_t1
+GDS, and lvs must fail. In the sign-off runs it failed with set_ro_t1
 unmatched in the schematic and the two severed pieces unmatched in the
 layout.
+
+9. Reset
+========
+
+RST must be held high long enough for every latch to be forced and for every
+pair that enters the slice to settle at its reset value; the covers force a
+latch at any input code, so the inputs need not be low before RST rises. The
+ring bench holds RST high for 5 ns, and no shorter reset is simulated. A
+shorter pulse in a block, where a repeater that powered up in the wrong word
+must clear before RST_F rises, is not shown safe yet (pending row
+slice:reset_width, review finding L6). RST_T must fall before RST_F rises.
+With both rails high the folded covers set and reset a latch together at 72
+pairs of latch and code, which hdr_rsnor_1 does not allow, so the two rails
+must come from a source that never drives both high (hdr_s2dr_1 in the
+block).

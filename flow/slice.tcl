@@ -113,7 +113,10 @@ timed supplies {
     if {$bterm eq "NULL"} {
       fail "the netlist has no port $net"
     }
+    set use [expr {$net eq "VDD" ? "POWER" : "GROUND"}]
     [$block findNet $net] setSpecial
+    [$block findNet $net] setSigType $use
+    $bterm setSigType $use
     set pin [odb::dbBPin_create $bterm]
     foreach {bottom_um top_um} [dict get $shapes $net] {
       odb::dbBox_create $pin $metal1 0 [dbu $bottom_um] [dbu $width_um] [dbu $top_um]
@@ -123,39 +126,25 @@ timed supplies {
 }
 
 # ---------------------------------------------------------------- I/O pins
-# The handshake with the previous stage leaves through the lower edge, the
-# one with the next stage through the upper edge, on Metal2 tracks at the
-# left and right ends, so that two stacked slices never put pins on the same
-# track of their shared edge. The reset pair leaves through the left edge on
-# Metal3 tracks inside the lower row.
-proc track_x {index} {
-  return [expr {0.24 + 0.48 * $index}]
-}
+# Every signal pin leaves through the left edge on a Metal3 track, the
+# handshake with the previous stage (Ri, Ao) in the lower row, the one with
+# the next stage (Ro, Ai) in the upper row and the reset pair over the shared
+# VDD rail. A block reaches them from beside the slice, because the abstract
+# obstructs Metal1 to Metal3 over the whole slice, and two stacked slices
+# never share a pin track.
 proc track_y {index} {
   return [expr {0.21 + 0.42 * $index}]
 }
 
-set last_track [expr {int(($width_um - 0.24) / 0.48)}]
-set pin_places [list \
-  Ri_T  $bottom_layer [track_x 4]                        0.0 \
-  Ri_F  $bottom_layer [track_x 6]                        0.0 \
-  Ao_T  $bottom_layer [track_x 8]                        0.0 \
-  Ao_F  $bottom_layer [track_x 10]                       0.0 \
-  Ai_T  $bottom_layer [track_x [expr {$last_track - 10}]] $height_um \
-  Ai_F  $bottom_layer [track_x [expr {$last_track - 8}]]  $height_um \
-  Ro_T  $bottom_layer [track_x [expr {$last_track - 6}]]  $height_um \
-  Ro_F  $bottom_layer [track_x [expr {$last_track - 4}]]  $height_um \
-  RST_T $top_layer    0.0                                 [track_y 5] \
-  RST_F $top_layer    0.0                                 [track_y 7]]
+set pin_tracks {
+  Ri_T 3  Ri_F 5  Ao_T 7  Ao_F 9
+  RST_T 12  RST_F 14
+  Ro_T 17  Ro_F 19  Ai_T 21  Ai_F 23
+}
 
 timed pins {
-  foreach {name layer x y} $pin_places {
-    if {$layer eq $bottom_layer} {
-      set size {0.20 0.52}
-    } else {
-      set size {0.52 0.20}
-    }
-    place_pin -pin_name $name -layer $layer -location [list $x $y] -pin_size $size \
+  foreach {name track} $pin_tracks {
+    place_pin -pin_name $name -layer $top_layer -location [list 0.0 [track_y $track]] -pin_size {0.52 0.20} \
       -force_to_die_boundary -placed_status
   }
 }

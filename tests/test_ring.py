@@ -308,6 +308,174 @@ def test_missing_gate_netlist(tmp_path):
         eventsim.read_gates(tmp_path / "hdr_slice.v", "hdr_slice")
 
 
+# ---------------------------------------------------------------- Liberty energy
+def cell_edited(text, cell, old, new):
+    """Liberty text with old replaced by new inside one cell group only."""
+    start = text.index(f"cell ({cell})")
+    end = text.index("\n  cell (", start)
+    assert old in text[start:end]
+    return text[:start] + text[start:end].replace(old, new) + text[end:]
+
+
+def test_internal_energy_in_the_library_unit():
+    # loads in fF, so the energy unit is a fF times a V squared, 1 fJ
+    delays = eventsim.Delays(CASES / "ring_energy.lib")
+    assert delays.energy_unit_pj() == pytest.approx(1e-3)
+    assert delays.supply() == pytest.approx(3.3)
+    assert delays.internal("hdr_inv_1", "A", "Y", True, 0.1, 10.0) == pytest.approx(0.010, rel=1e-9)
+    assert delays.internal("hdr_inv_1", "A", "Y", True, 0.2, 20.0) == pytest.approx(0.025, rel=1e-9)
+    assert delays.internal("hdr_inv_1", "A", "Y", False, 0.3, 30.0) == pytest.approx(0.008, rel=1e-9)
+
+
+def test_internal_energy_of_a_missing_arc():
+    with pytest.raises(eventsim.EventError, match="hdr_inv_1 B to Y has no internal rise_power table"):
+        eventsim.Delays(CASES / "ring_energy.lib").internal("hdr_inv_1", "B", "Y", True, 0.1, 10.0)
+
+
+def test_energy_unit_follows_the_voltage_unit(tmp_path):
+    lib = tmp_path / "typ.lib"
+    text = TYPICAL.read_text().replace('voltage_unit : "1V"', 'voltage_unit : "1mV"')
+    lib.write_text(text.replace("nom_voltage : 3.3 ;", "nom_voltage : 3300 ;"))
+    delays, typical = eventsim.Delays(lib), eventsim.Delays(TYPICAL)
+    assert delays.supply() == pytest.approx(3.3)
+    assert delays.internal("hdr_and2_1", "A", "Y", True, 0.1, 10.0) == pytest.approx(
+        1e-6 * typical.internal("hdr_and2_1", "A", "Y", True, 0.1, 10.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('voltage_unit : "1V" ;', "", "gives no voltage_unit"),
+    ('voltage_unit : "1V" ;', 'voltage_unit : "1kV" ;', "voltage_unit 1kV is not one of"),
+    ("nom_voltage : 3.3 ;", "", "gives no nom_voltage"),
+    ("nom_voltage : 3.3 ;", "nom_voltage : high ;", "nom_voltage high is no number"),
+    ('voltage_unit : "1V" ;', 'voltage_unit : "1V" ;\n  internal_power_unit : "1pW" ;', "internal_power_unit"),
+])
+def test_unread_energy_units_fail(tmp_path, old, new, message):
+    lib = tmp_path / "typ.lib"
+    lib.write_text(TYPICAL.read_text().replace(old, new, 1))
+    with pytest.raises(ring.RingError, match=message):
+        ring.liberty_cycle(lib, SLICE_V)
+
+
+def test_arc_without_internal_energy_fails(tmp_path):
+    lib = tmp_path / "typ.lib"
+    text = cell_edited(TYPICAL.read_text(), "hdr_ao21_1", "rise_power (energy_template)", "fall_power (energy_template)")
+    lib.write_text(text)
+    with pytest.raises(ring.RingError, match="a second fall_power table"):
+        ring.liberty_cycle(lib, SLICE_V)
+    text = cell_edited(TYPICAL.read_text(), "hdr_rsnor_1", 'related_pin : "S" ;\n        when', 'related_pin : "R" ;\n        when')
+    lib.write_text(text)
+    with pytest.raises(ring.RingError, match="hdr_rsnor_1 S to QN? has no internal"):
+        ring.liberty_cycle(lib, SLICE_V)
+
+
+class FlatEnergy:
+    """Internal energy of 10 fJ on every arc."""
+
+    def internal(self, cell, related, output, rising, slew_ns, load_ff):
+        return 0.01
+
+
+def edge(time, net, value, gate="", load=10.0):
+    cause = eventsim.Event(time - 0.1, "in", value, 0.1)
+    return eventsim.Event(time, net, value, 0.1, gate, "hdr_and2_1", "A", "Y", 0.1, load, cause)
+
+
+def test_cycle_energy_by_supply():
+    events = [edge(1.0, "a", 1, "slice_gate"), edge(2.0, "b", 0, "slice_gate"), edge(3.0, "Ri_T", 1, "ring_gate"),
+              edge(4.0, "RST_F", 1)]
+    supplies = {"slice_gate": "vvdd", "ring_gate": "vvdd_ring"}
+    found = eventsim.cycle_energy(events, FlatEnergy(), 3.3, 0.0, 5.0, supplies)
+
+    # 10 fF from 3.3 V on each rise, 10 fJ on each edge
+    assert found["vvdd"] == pytest.approx(0.01 + 0.01e-3 * 3.3 ** 2 * 1e3 + 0.01, rel=1e-9)
+    assert found["vvdd_ring"] == pytest.approx(0.01 + 0.01 * 3.3 ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, end, counted", [(0.999, 1.0, 1), (1.0, 1.001, 0), (0.998, 0.999, 0)])
+def test_cycle_energy_window_ends(start, end, counted):
+    found = eventsim.cycle_energy([edge(1.0, "b", 0, "gate")], FlatEnergy(), 3.3, start, end, {"gate": "vvdd"})
+    assert found["vvdd"] == pytest.approx(0.01 * counted)
+
+
+def test_cycle_energy_of_a_gate_on_no_supply():
+    with pytest.raises(eventsim.EventError, match="on no supply"):
+        eventsim.cycle_energy([edge(1.0, "b", 0, "stray")], FlatEnergy(), 3.3, 0.0, 2.0, {"gate": "vvdd"})
+
+
+@pytest.mark.parametrize("net, payer", [("Ri_T", "environment"), ("Ai_F", "environment"),
+                                        ("set_Ro", "slice"), ("Ro_T", "slice")])
+def test_wire_charge_on_the_driving_supply(net, payer):
+    # 100 fF of wire on one net, which rises once a cycle
+    plain = ring.liberty_cycle(TYPICAL, SLICE_V)
+    loaded = ring.liberty_cycle(TYPICAL, SLICE_V, {net: 100.0})
+    charge = 0.1 * VDD ** 2
+    slice_pj = loaded.energy_pj - plain.energy_pj
+    environment_pj = loaded.environment_pj - plain.environment_pj
+    paid, other = (slice_pj, environment_pj) if payer == "slice" else (environment_pj, slice_pj)
+    assert charge <= paid <= 1.15 * charge
+    assert abs(other) < 0.15 * charge
+
+
+def test_unmoved_input_edges():
+    gate = ring.Gate("hdr_and2_1", "g", {"A": "a", "B": "b", "Y": "y"})
+    a_rise = edge(1.0, "a", 1, "x")
+    b_rise = edge(2.0, "b", 1, "x")
+    y_rise = eventsim.Event(2.2, "y", 1, 0.1, "g", "hdr_and2_1", "B", "Y", 0.2, 5.0, b_rise)
+    found = eventsim.unmoved_edges([a_rise, b_rise, y_rise], {"a": [(gate, "A")], "b": [(gate, "B")]}, 0.0, 3.0)
+    assert found == [("g", "hdr_and2_1", "A", True)]
+
+
+def test_liberty_lines_printed(capsys):
+    assert ring.main(["--liberty", str(TYPICAL), "--verilog", str(SLICE_V)]) == 0
+    text = capsys.readouterr().out
+    figures, spacers = printed(text), printed_spacers(text)
+    assert set(figures) == {"liberty_cycle_ns", "liberty_energy_pj"}
+    assert set(spacers) == set(ring.SPACER_PAIRS)
+    assert "move no output" in text
+
+
+# ---------------------------------------------------------------- Liberty spacers
+def rails(*changes, pair="Ro"):
+    """Events of (ns, rail, value) on one pair."""
+    return [eventsim.Event(at, f"{pair}_{rail}", value, 0.1) for at, rail, value in changes]
+
+
+RESET = {"Ro_T": 0, "Ro_F": 1}
+
+
+def test_spacer_of_one_change():
+    events = rails((10.0, "F", 0), (10.3, "T", 1))
+    assert eventsim.pair_spacers(events, "Ro_T", "Ro_F", RESET) == [(10.3, pytest.approx(300.0))]
+
+
+def test_spacer_through_both_rails_high_is_negative():
+    events = rails((10.0, "T", 1), (10.25, "F", 0))
+    assert eventsim.pair_spacers(events, "Ro_T", "Ro_F", RESET) == [(10.25, pytest.approx(-250.0))]
+
+
+def test_rail_back_to_its_code_word_is_no_change():
+    events = rails((10.0, "F", 0), (10.1, "F", 1), (20.0, "F", 0), (20.2, "T", 1))
+    assert eventsim.pair_spacers(events, "Ro_T", "Ro_F", RESET) == [(20.2, pytest.approx(200.0))]
+
+
+def test_other_pairs_left_out():
+    events = rails((10.0, "F", 0), (10.3, "T", 1), pair="Ao")
+    assert eventsim.pair_spacers(events, "Ro_T", "Ro_F", RESET) == []
+    assert eventsim.least([]) is None
+
+
+@pytest.mark.parametrize("first, second", [(300, 200), (200, 300)])
+def test_shortest_spacer_in_both_orders(first, second):
+    events = rails((10.0, "F", 0), (10.0 + first / 1000, "T", 1), (20.0, "T", 0), (20.0 + second / 1000, "F", 1))
+    at, least = eventsim.least(eventsim.pair_spacers(events, "Ro_T", "Ro_F", RESET))
+    assert least == pytest.approx(200.0)
+    assert at == pytest.approx(10.2 if first == 200 else 20.2)
+
+
+def test_shortest_spacer_tie_is_the_earlier():
+    assert eventsim.least([(20.3, 300.0), (10.3, 300.0)]) == (10.3, 300.0)
+
+
 # ---------------------------------------------------------------- ngspice against the Liberty
 def test_ring_matches_liberty(tmp_path):
     # One ngspice run of the slice's schematic over the cells' extracted
@@ -328,23 +496,157 @@ def test_ring_matches_liberty(tmp_path):
     assert not eventsim.within(measured, 2 * cycle.cycle_ns, 0.25)
 
 
-def test_extracted_ring_matches_liberty_with_its_wires(tmp_path):
-    # The figure that sign-off reports: the ring on the extracted slice,
-    # against the Liberty with each net's wire capacitance from the same
-    # extraction.
-    extracted = ROOT / "build" / "extracted" / "hdr_slice.spice"
+# ---------------------------------------------------------------- ngspice on the extracted slice
+# One 20 ns run of the ring on the extracted slice at the typical corner
+# serves every test below. The Liberty side takes each net's wire
+# capacitance from a copy of the same extraction, which is copied first
+# because the flow can rewrite build/extracted at any time.
+def printed(text):
+    """{name: value} of the figure lines of a ring or Liberty run."""
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def printed_spacers(text):
+    """{pair: ps} of the spacer note of a ring or Liberty run."""
+    notes = re.findall(r"^\* (?:ring|liberty): shortest spacer \([^)]*\) (.*)$", text, re.M)
+    assert len(notes) == 1, f"{len(notes)} spacer notes in\n{text}"
+    spacers = {}
+    for entry in notes[0].split(", "):
+        found = re.fullmatch(r"(\w+) ([-+]?\d+\.?\d*) ps", entry)
+        assert found, f"unread spacer {entry!r}"
+        spacers[found[1]] = float(found[2])
+    return spacers
+
+
+def printed_window_ns(text):
+    found = re.findall(r"^\* ring: \d+ rising edges of Ro_T in the (\S+) ns from", text, re.M)
+    assert len(found) == 1, f"{len(found)} window notes in\n{text}"
+    return float(found[0])
+
+
+@pytest.fixture(scope="module")
+def extracted_ring(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted_ring")
+    extracted = folder / "hdr_slice.extracted.spice"
+    extracted.write_text((ROOT / "build" / "extracted" / "hdr_slice.spice").read_text())
     command = [sys.executable, "-m", "hedgedrail.block.ring", "--corner", "tt_3p30V_25C", "--slice", str(extracted),
-               "--window", "20", "--out", str(tmp_path)]
+               "--window", "20", "--out", str(folder / "run")]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
-    measured = float(re.search(r"^ring_cycle_ns = (\S+)$", done.stdout, re.M)[1])
+    figures, spacers = printed(done.stdout), printed_spacers(done.stdout)
+    wires = ring.extracted_wires(extracted)
+    return {"text": done.stdout, "figures": figures, "spacers": spacers, "wires": wires,
+            "cycle": ring.liberty_cycle(TYPICAL, SLICE_V, wires)}
 
-    cycle = ring.liberty_cycle(TYPICAL, SLICE_V, ring.extracted_wires(extracted))
+
+def test_extracted_ring_matches_liberty_with_its_wires(extracted_ring):
+    # The figure that sign-off reports, against the Liberty with each net's
+    # wire capacitance from the same extraction.
+    measured = extracted_ring["figures"]["ring_cycle_ns"]
+    cycle = extracted_ring["cycle"]
     print(f"ngspice {measured:.4f} ns, Liberty with wires {cycle.cycle_ns:.4f} ns")
     print("\n".join(eventsim.path_lines(cycle)))
     assert eventsim.within(measured, cycle.cycle_ns, 0.25)
     assert not eventsim.within(measured, 2 * cycle.cycle_ns, 0.25)
     assert not eventsim.within(2 * measured, cycle.cycle_ns, 0.25)
+
+
+def test_extracted_ring_energy_matches_liberty(extracted_ring):
+    measured = extracted_ring["figures"]["ring_energy_pj"]
+    cycle = extracted_ring["cycle"]
+    environment = re.search(r"environment supply (\S+) pJ", extracted_ring["text"])[1]
+    print(f"ngspice {measured:.4f} pJ, Liberty with wires {cycle.energy_pj:.4f} pJ per cycle "
+          f"(environment {environment} and {cycle.environment_pj:.4f} pJ)")
+    # A 10 % band: the charge of the loads is about 45 % of the Liberty
+    # figure, so a charge term of C V^2 / 2 in place of C V^2 (22 % low)
+    # fails as well as a factor of 2.
+    assert eventsim.within(measured, cycle.energy_pj, 0.10)
+    assert not eventsim.within(2 * measured, cycle.energy_pj, 0.10)
+    assert not eventsim.within(measured / 2, cycle.energy_pj, 0.10)
+    assert not eventsim.within(measured, 0.78 * cycle.energy_pj, 0.10)
+
+
+@pytest.mark.parametrize("pair", ring.SPACER_PAIRS)
+def test_extracted_spacer_matches_liberty(extracted_ring, pair):
+    measured = extracted_ring["spacers"][pair]
+    found = extracted_ring["cycle"].least_spacer(pair)
+    assert found is not None, f"the Liberty run changes {pair} never"
+    print(f"{pair}: ngspice {measured:.1f} ps, Liberty with wires {found[1]:.1f} ps at {found[0]:.3f} ns")
+    assert eventsim.within(measured, found[1], 0.25)
+
+
+class SwappedLatchEdges(eventsim.Delays):
+    """Delays with every hdr_rsnor_1 edge read from the other output's opposite edge."""
+
+    def lookup(self, cell, related, output, rising, slew_ns, load_ff):
+        if cell == "hdr_rsnor_1":
+            output, rising = {"Q": "QN", "QN": "Q"}[output], not rising
+        return super().lookup(cell, related, output, rising, slew_ns, load_ff)
+
+
+def test_swapped_latch_edges_miss_the_ro_spacer(extracted_ring):
+    measured = extracted_ring["spacers"]["Ro"]
+    swapped = ring.liberty_cycle(TYPICAL, SLICE_V, extracted_ring["wires"], delays=SwappedLatchEdges(TYPICAL))
+    found = swapped.least_spacer("Ro")
+    print(f"Ro: ngspice {measured:.1f} ps, Liberty with the latch edges swapped {found[1]:.1f} ps")
+    assert not eventsim.within(measured, found[1], 0.25)
+
+
+class SwappedGateEdges(eventsim.Delays):
+    """Delays with the rise and fall tables of every gate other than the latch exchanged."""
+
+    def lookup(self, cell, related, output, rising, slew_ns, load_ff):
+        if cell != "hdr_rsnor_1":
+            rising = not rising
+        return super().lookup(cell, related, output, rising, slew_ns, load_ff)
+
+
+# Listed miss (signoff/pending, slice:edge_swap): every arc of the loop is a
+# rising output and the gates' rise and fall delays are close, so the band
+# cannot see their tables exchanged.
+@pytest.mark.xfail(strict=True, reason="listed miss: gate rise and fall exchanged stay within the 25 % band")
+def test_swapped_gate_edges_miss_the_cycle_time(extracted_ring):
+    measured = extracted_ring["figures"]["ring_cycle_ns"]
+    swapped = ring.liberty_cycle(TYPICAL, SLICE_V, extracted_ring["wires"], delays=SwappedGateEdges(TYPICAL))
+    print(f"ngspice {measured:.4f} ns, Liberty with the gate edges swapped {swapped.cycle_ns:.4f} ns")
+    assert not eventsim.within(measured, swapped.cycle_ns, 0.25)
+
+
+def cycles_agree(cycles, cycle_ns, window_ns):
+    """True when a count of Ro_T rises is within one of the count the cycle time predicts in the window."""
+    return abs(cycles - window_ns / cycle_ns) <= 1
+
+
+@pytest.mark.parametrize("cycles, window_ns, agrees", [(5, 16.0, True), (5, 15.96, False),
+                                                       (3, 16.0, True), (3, 16.04, False)])
+def test_cycle_count_limit(cycles, window_ns, agrees):
+    assert cycles_agree(cycles, 4.0, window_ns) is agrees
+
+
+def test_cycle_count_of_the_sign_off_window():
+    # ten edges of 20 ns in the 200 ns sign-off window
+    text = "\n".join(ring.figure_lines(ring.measure(waves(**ro_edges(45.34, 10)), VDD)))
+    figures = printed(text)
+    assert printed_window_ns(text) == ring.WINDOW_NS
+    assert cycles_agree(figures["ring_cycles"], figures["ring_cycle_ns"], ring.WINDOW_NS)
+    assert not cycles_agree(figures["ring_cycles"] + 2, figures["ring_cycle_ns"], ring.WINDOW_NS)
+
+
+def test_extracted_ring_cycle_count(extracted_ring):
+    figures = extracted_ring["figures"]
+    window = printed_window_ns(extracted_ring["text"])
+    print(f"{figures['ring_cycles']:g} edges in {window:g} ns, {window / figures['ring_cycle_ns']:.2f} predicted")
+    assert cycles_agree(figures["ring_cycles"], figures["ring_cycle_ns"], window)
+
+
+def test_run_text_without_spacer_note_fails():
+    with pytest.raises(AssertionError, match="0 spacer notes"):
+        printed_spacers("ring_cycles = 5\nring_cycle_ns = 4.6\n")
+
+
+def test_run_text_with_garbled_spacer_fails():
+    with pytest.raises(AssertionError, match="unread spacer"):
+        printed_spacers("* ring: shortest spacer (both rails below VDD / 2) Ri 319.0 ps, Ro 2x4 ps\n")
 
 
 # Listed miss: the slowest arc is about 11 % of the loop, so a 25 % band

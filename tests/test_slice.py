@@ -11,6 +11,8 @@ from pathlib import Path
 import pytest
 
 from hedgedrail.block import slice as slice_module
+from hedgedrail.synth import covers
+from hedgedrail.synth.graph import read_state_graph
 
 ROOT  = Path(__file__).resolve().parents[1]
 GRAPH = "tests/cases/pipeline_stage"
@@ -161,3 +163,80 @@ def test_picture_without_layer_properties_fails(tmp_path):
     done = picture(square_gds(tmp_path), tmp_path / "none.lyp", tmp_path / "none.png")
     assert done.returncode == 1 and "none.lyp is missing" in done.stderr
     assert not (tmp_path / "none.png").exists()
+
+
+# ---------------------------------------------------------------- latch pins against the folded covers
+def committed_instances():
+    return slice_module.schematic_instances(ROOT / "cells" / "hdr_slice.spice")
+
+
+def faults_of(instances):
+    graph = read_state_graph(ROOT / f"{GRAPH}.sg")
+    folded = covers.read_covers(ROOT / f"{GRAPH}.folded.covers", graph, (covers.RESET,))
+    return slice_module.cover_faults(instances, folded, graph.signals)
+
+
+def rewired(name, **nets):
+    return [(cell, instance, pins | nets if instance == name else pins) for cell, instance, pins in committed_instances()]
+
+
+def test_committed_schematic_computes_the_folded_covers():
+    assert faults_of(committed_instances()) == []
+
+
+@pytest.mark.parametrize("name, nets, signal, pin", [
+    # review case: the OA21 of Reset(Ao) with Ri_F and csc0_F exchanged
+    ("reset_Ao_t1_oa21", {"A2": "Ri_F", "B": "csc0_F"}, "Ao", "R"),
+    # review case: the AO21 of Reset(Ro) with RST_T on A1 and csc1_F on B
+    ("reset_Ro_ao21", {"A1": "RST_T", "B": "csc1_F"}, "Ro", "R"),
+    # RST_F of Reset(csc1) replaced by the other input
+    ("reset_csc1_and2", {"B": "Ai_T"}, "csc1", "R"),
+])
+def test_rewired_schematic_is_refused(name, nets, signal, pin):
+    found = faults_of(rewired(name, **nets))
+    assert found and {(latch, which) for latch, which, _, _ in found} == {(signal, pin)}
+
+
+def test_rst_f_left_out_shows_with_reset_high_only():
+    found = faults_of(rewired("reset_csc1_and2", B="Ai_T"))
+    assert {level for _, _, _, level in found} == {1}
+    assert found[0][2] == "010000"
+
+
+def test_writer_refuses_a_netlist_off_its_covers(stdrs, tmp_path):
+    changed = tmp_path / "changed.v"
+    changed.write_text(stdrs.read_text().replace(".A1(Ro_F), .A2(csc0_F), .B(Ri_F)", ".A1(Ro_F), .A2(Ri_F), .B(csc0_F)"))
+    done = write_slice(changed, tmp_path)
+    assert done.returncode == 1
+    assert "the netlist's R of the Ao latch differs from" in done.stderr
+    assert not (tmp_path / "hdr_slice.spice").exists()
+
+
+@pytest.mark.parametrize("text, said", [
+    (None, "no such file"),
+    ("Set(Ro) = Ri_T RST_Q\n", "is not a rail"),
+])
+def test_writer_refuses_missing_or_garbled_folded_covers(stdrs, tmp_path, text, said):
+    folded = tmp_path / "folded.covers"
+    if text is not None:
+        folded.write_text(text)
+    done = run("hedgedrail.block.slice", "--stdrs", str(stdrs), "--folded", str(folded),
+               "--verilog", str(tmp_path / "hdr_slice.v"), "--schematic", str(tmp_path / "hdr_slice.spice"))
+    assert done.returncode == 1 and said in done.stderr
+
+
+def test_garbled_schematic_is_refused(tmp_path):
+    path = tmp_path / "hdr_slice.spice"
+    path.write_text((ROOT / "cells" / "hdr_slice.spice").read_text().replace(
+        "XRo_latch set_Ro reset_Ro Ro_T Ro_F VDD VSS hdr_rsnor_1", "XRo_latch set_Ro reset_Ro Ro_T VDD VSS hdr_rsnor_1"))
+    with pytest.raises(slice_module.SliceError, match=r"hdr_slice.spice:\d+: not an instance"):
+        slice_module.schematic_instances(path)
+
+
+# ---------------------------------------------------------------- stacked slices
+def test_stacked_slices_route_to_each_other(tmp_path):
+    """Two abstracts stacked at the 11.76 um pitch, the handshake between them routed from the left."""
+    done = subprocess.run(["openroad", "-exit", "-no_init", "flow/stack.tcl"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300, env=os.environ | {"STACK_OUT": str(tmp_path)})
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr
+    assert "router DRC count: 0" in done.stdout

@@ -15,6 +15,12 @@ from ..synth.netlist import read_modules
 from ..views import liberty
 
 
+# Liberty's index names and voltage units, as V
+DELAY_INDEX   = "input_net_transition"
+ENERGY_INDEX  = "input_transition_time"
+VOLTAGE_UNITS = {"1v": 1.0, "100mv": 0.1, "10mv": 0.01, "1mv": 1e-3}
+
+
 class EventError(Exception):
     pass
 
@@ -61,7 +67,7 @@ class Delays:
         except liberty.LibertyError as error:
             raise EventError(str(error)) from None
         self.path = Path(path)
-        self.arcs = {}
+        self.arcs, self.powers = {}, {}
 
     def capacitance(self, cell, pin):
         """Input pin capacitance in fF."""
@@ -97,13 +103,77 @@ class Delays:
             values.append(self.table(arc.tables[kind], slew_ns, load_ff, f"{cell} {related} to {output} {kind}"))
         return tuple(values)
 
-    def table(self, table, slew_ns, load_ff, where):
-        if table.variables != ("input_net_transition", "total_output_net_capacitance"):
-            raise EventError(f"{self.path}: {where} is indexed by {', '.join(table.variables)}")
+    def table(self, table, slew_ns, load_ff, where, first=DELAY_INDEX, scale=None):
+        if table.variables != (first, "total_output_net_capacitance"):
+            raise EventError(f"{self.path}: {where} is indexed by {', '.join(table.variables) or 'nothing'}")
         slews = np.array(table.indices[0]) * self.library.time_ns
         loads = np.array(table.indices[1]) * self.library.load_pf * 1e3
-        values = np.array(table.values) * self.library.time_ns
+        values = np.array(table.values) * (self.library.time_ns if scale is None else scale)
         return bilinear(slews, loads, values, slew_ns, load_ff)
+
+    # ------------------------------------------------ energy
+    def energy_unit_pj(self):
+        """Liberty's internal energy unit, a capacitive_load_unit times a voltage_unit squared, in pJ."""
+        if "internal_power_unit" in self.library.root.simple:
+            raise EventError(f"{self.path}: internal_power_unit is not read")
+        return self.library.load_pf * self.volts_unit() ** 2
+
+    def volts_unit(self):
+        if "voltage_unit" not in self.library.root.simple:
+            raise EventError(f"{self.path}: the library gives no voltage_unit")
+        text, line = self.library.root.simple["voltage_unit"]
+        unit = VOLTAGE_UNITS.get(text.replace(" ", "").lower())
+        if unit is None:
+            raise EventError(f"{self.path}:{line}: voltage_unit {text} is not one of {', '.join(VOLTAGE_UNITS)}")
+        return unit
+
+    def supply(self):
+        """nom_voltage of the library in V."""
+        if "nom_voltage" not in self.library.root.simple:
+            raise EventError(f"{self.path}: the library gives no nom_voltage")
+        text, line = self.library.root.simple["nom_voltage"]
+        try:
+            return float(text) * self.volts_unit()
+        except ValueError:
+            raise EventError(f"{self.path}:{line}: nom_voltage {text} is no number") from None
+
+    def power_tables(self, cell, related, output):
+        """{edge: table} of the internal_power groups of an output pin for one related pin."""
+        key = (cell, related, output)
+        if key in self.powers:
+            return self.powers[key]
+        try:
+            pins = [pin for pin in self.library.cell(cell).all("pin") if output in pin.args]
+        except liberty.LibertyError as error:
+            raise EventError(str(error)) from None
+        if len(pins) != 1:
+            raise EventError(f"{self.path}: {cell} has {len(pins)} pins {output}, not 1")
+
+        found = {}
+        for group in pins[0].all("internal_power"):
+            if related not in group.simple.get("related_pin", ("", 0))[0].split():
+                continue
+            where = f"{self.path}:{group.line}: internal_power of {cell} {related} to {output}"
+            for child in group.groups:
+                if child.kind not in ("rise_power", "fall_power"):
+                    raise EventError(f"{where} holds {child.kind}, which is not read")
+                if child.kind in found:
+                    raise EventError(f"{where} gives a second {child.kind} table")
+                try:
+                    found[child.kind] = self.library.table(child, where)
+                except liberty.LibertyError as error:
+                    raise EventError(str(error)) from None
+        self.powers[key] = found
+        return found
+
+    def internal(self, cell, related, output, rising, slew_ns, load_ff):
+        """Internal energy in pJ of one output edge."""
+        edge = "rise_power" if rising else "fall_power"
+        tables = self.power_tables(cell, related, output)
+        if edge not in tables:
+            raise EventError(f"{self.path}: {cell} {related} to {output} has no internal {edge} table")
+        return self.table(tables[edge], slew_ns, load_ff, f"{cell} {related} to {output} {edge}",
+                          ENERGY_INDEX, self.energy_unit_pj())
 
 
 def segment(axis, value):
@@ -161,7 +231,7 @@ class EventRun:
                           for pin in CELLS[gate.cell].outputs}
         self.values, self.last, self.pending, self.state = {}, {}, {}, {}
         self.queue, self.count = [], itertools.count()
-        self.overlaps = []
+        self.overlaps, self.applied, self.initial = [], [], {}
 
     # ------------------------------------------------ levels
     def output_level(self, gate, pin):
@@ -206,6 +276,7 @@ class EventRun:
         for gate in self.gates:
             if CELLS[gate.cell].kind == "sequential" and self.next_state(gate) != self.state[gate.name]:
                 raise EventError(f"reset does not hold {gate.name} at {self.state[gate.name]}")
+        self.initial = dict(self.values)
 
     # ------------------------------------------------ events
     def schedule(self, event):
@@ -266,6 +337,7 @@ class EventRun:
                 continue
             self.values[event.net] = event.value
             self.last[event.net] = event
+            self.applied.append(event)
             if event.net == watched and event.value == 1:
                 edges.append(event)
             for gate, pin in self.fanout.get(event.net, []):
@@ -285,6 +357,63 @@ def critical_loop(last):
         chain.append(event)
         event = event.cause
     raise EventError(f"the chain of causes back from the last {last.net} edge closes no loop")
+
+
+# ---------------------------------------------------------------- energy and spacers
+def cycle_energy(events, delays, vdd, start, end, supplies):
+    """{supply: pJ} of the output edges in (start, end]; supplies maps each gate to its supply.
+
+    Every edge costs its arc's internal energy, and a rising edge also the
+    charge of its whole load (pins and wire) from the driving gate's supply.
+    """
+    found = {supply: 0.0 for supply in set(supplies.values())}
+    for event in events:
+        if not event.gate or not start < event.time <= end:
+            continue
+        if event.gate not in supplies:
+            raise EventError(f"{event.gate} is on no supply")
+        rising = event.value == 1
+        energy = delays.internal(event.cell, event.related, event.output, rising, event.cause.slew, event.load)
+        if rising:
+            energy += event.load * 1e-3 * vdd ** 2
+        found[supplies[event.gate]] += energy
+    return found
+
+
+def unmoved_edges(events, fanout, start, end):
+    """(gate, cell, pin, rising) of each input edge in (start, end] that moved no output of its gate."""
+    moved = {(id(event.cause), event.gate) for event in events if event.cause is not None}
+    return [(gate.name, gate.cell, pin, event.value == 1)
+            for event in events if start < event.time <= end
+            for gate, pin in fanout.get(event.net, []) if (id(event), gate.name) not in moved]
+
+
+def pair_spacers(events, true, false, initial):
+    """[(ns, ps)] of each change of a rail pair from one code word to the other.
+
+    The spacer is the rising rail's crossing less the falling rail's, so a
+    change through both rails high gives a negative one. A rail that turns
+    back to the code word it left is no change.
+    """
+    level = {true: initial[true], false: initial[false]}
+    found, left = [], None
+    for event in events:
+        if event.net not in level:
+            continue
+        level[event.net] = event.value
+        if level[true] == level[false]:
+            left = event
+            continue
+        if left is not None and left.net != event.net:
+            falling, rising = (left, event) if left.value == 0 else (event, left)
+            found.append((event.time, (rising.time - falling.time) * 1e3))
+        left = None
+    return found
+
+
+def least(spacers):
+    """(ns, ps) of the shortest spacer, the earlier on a tie; None without one."""
+    return min(spacers, key=lambda spacer: (spacer[1], spacer[0]), default=None)
 
 
 def path_lines(cycle):

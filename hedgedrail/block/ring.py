@@ -14,7 +14,8 @@ from ..catalogue import CELLS
 from ..characterise import spice
 from ..characterise.corners import read_corners
 from ..characterise.errors import CharacteriseError
-from .eventsim import Delays, EventError, EventRun, Gate, critical_loop, path_lines, read_gates
+from .eventsim import (Delays, EventError, EventRun, Gate, critical_loop, cycle_energy, least, pair_spacers,
+                       path_lines, read_gates, unmoved_edges)
 from .railpairs import RailPairsError, read_extracted
 from .slice import INPUTS, MODULE, OUTPUTS, PORTS
 
@@ -440,6 +441,9 @@ def standalone_run(arguments):
 
 
 # ---------------------------------------------------------------- Liberty cycle
+SPACER_PAIRS = ("Ri", "Ai", "Ro", "Ao")
+
+
 @dataclass
 class LibertyCycle:
     cycle_ns: float
@@ -447,6 +451,14 @@ class LibertyCycle:
     loop_cycles: int
     edges_ns: list          # Ro_T rising times
     overlaps: list = field(default_factory=list)   # (latch, ns) where S and R were high together
+    energy_pj: float = 0.0                         # slice supply per cycle
+    environment_pj: float = 0.0                    # environment supply per cycle
+    spacers: dict = field(default_factory=dict)    # pair -> [(ns, ps)] of every change of code word
+    unmoved: list = field(default_factory=list)    # input edges of one cycle that moved no output
+
+    def least_spacer(self, pair):
+        """(ns, ps) of the shortest spacer of a pair; None without one."""
+        return least(self.spacers[pair])
 
 
 def extracted_wires(path):
@@ -462,16 +474,18 @@ def environment_gates():
     return [Gate(cell, name, {"A": rail, "B": reset, "Y": out}) for name, cell, rail, reset, out in ENVIRONMENT]
 
 
-def liberty_cycle(lib, verilog, wires=None, edges_wanted=8, limit_ns=2000.0):
-    """Cycle time of the slice and its eager environment from the Liberty's NLDM tables.
+def liberty_cycle(lib, verilog, wires=None, edges_wanted=8, limit_ns=2000.0, delays=None):
+    """Cycle time, energy and spacers of the slice and its eager environment from the Liberty's tables.
 
     wires gives each net's wire capacitance in fF, by net name in any case; a
-    net it lacks has none.
+    net it lacks has none. delays, when given, stands in for Delays(lib).
     """
     wires = {net.lower(): value for net, value in (wires or {}).items()}
     try:
-        gates = read_gates(verilog, MODULE) + environment_gates()
-        simulation = EventRun(gates, Delays(lib), lambda net: wires.get(net.lower(), 0.0))
+        delays = Delays(lib) if delays is None else delays
+        slice_gates = read_gates(verilog, MODULE)
+        gates = slice_gates + environment_gates()
+        simulation = EventRun(gates, delays, lambda net: wires.get(net.lower(), 0.0))
 
         # Reset values of architecture Section 8.3: Ro and Ao 0, csc0 and csc1 1.
         initial = {"Ro_latch": 0, "Ao_latch": 0, "csc0_latch": 1, "csc1_latch": 1}
@@ -490,16 +504,60 @@ def liberty_cycle(lib, verilog, wires=None, edges_wanted=8, limit_ns=2000.0):
             raise RingError(f"Ro_T rises {len(edges)} times in the Liberty run, which stops at "
                             f"{max([0.0] + [event.time for event in simulation.last.values()]):.3f} ns")
         loop, start = critical_loop(edges[-1])
+
+        # Energy from the second Ro_T rise to the last, as the bench counts it.
+        # An edge is paid by the supply of the gate that drives it: the slice
+        # pays for its own nets, Ro and Ao with the environment's pins among
+        # their loads, and the environment for Ri and Ai with the slice's
+        # pins and wires on them.
+        supplies = {gate.name: SLICE_SUPPLY for gate in slice_gates}
+        supplies |= {gate.name: ENVIRONMENT_SUPPLY for gate in gates[len(slice_gates):]}
+        count = len(edges) - 2
+        energy = cycle_energy(simulation.applied, delays, delays.supply(), edges[1].time, edges[-1].time, supplies)
+        unmoved = [edge for edge in unmoved_edges(simulation.applied, simulation.fanout, edges[-2].time, edges[-1].time)
+                   if supplies[edge[0]] == SLICE_SUPPLY]
+        spacers = {pair: pair_spacers(simulation.applied, f"{pair}_T", f"{pair}_F", simulation.initial)
+                   for pair in SPACER_PAIRS}
     except EventError as error:
         raise RingError(str(error)) from None
 
     span = loop[-1].time - start.time
-    period = (edges[-1].time - edges[1].time) / (len(edges) - 2)
+    period = (edges[-1].time - edges[1].time) / count
     loop_cycles = round(span / period)
     if loop_cycles < 1 or abs(span / loop_cycles - period) > 1e-6 * period:
         raise RingError(f"the loop of {span:.4f} ns is no whole number of cycles of {period:.4f} ns")
     return LibertyCycle(span / loop_cycles, loop, loop_cycles, [event.time for event in edges],
-                        simulation.overlaps)
+                        simulation.overlaps, energy[SLICE_SUPPLY] / count, energy[ENVIRONMENT_SUPPLY] / count,
+                        spacers, unmoved)
+
+
+def liberty_lines(cycle):
+    """Printed figures and notes of a Liberty run."""
+    lines = [f"liberty_cycle_ns = {cycle.cycle_ns:.4f}",
+             f"liberty_energy_pj = {cycle.energy_pj:.4f}"]
+    lines += [f"* {line}" for line in path_lines(cycle)]
+    lines.append(f"* liberty: environment supply {cycle.environment_pj:.4f} pJ per cycle, not in liberty_energy_pj")
+    spacers = []
+    for pair in SPACER_PAIRS:
+        found = cycle.least_spacer(pair)
+        spacers.append(f"{pair} {'none' if found is None else f'{found[1]:.1f} ps'}")
+    lines.append(f"* liberty: shortest spacer (falling to rising rail) {', '.join(spacers)}")
+    # The Liberty holds no energy for an input edge that moves no output. On
+    # the extracted cells at the typical corner (10 fF loads) ngspice drew
+    # about 23 fJ for an S or R fall of hdr_rsnor_1 that holds its state,
+    # and at most about 5 fJ for a rise and a fall of a gate input, so the
+    # slice's energy per cycle reads about 0.2 pJ (2 %) low.
+    if cycle.unmoved:
+        kinds = {}
+        for _, cell, pin, rising in cycle.unmoved:
+            kinds[(cell, pin, rising)] = kinds.get((cell, pin, rising), 0) + 1
+        edges = ", ".join(f"{cell} {pin} {'rise' if rising else 'fall'} x{number}"
+                          for (cell, pin, rising), number in sorted(kinds.items()))
+        lines.append(f"* liberty: {len(cycle.unmoved)} input edges per cycle move no output and have no "
+                     f"internal energy in the Liberty ({edges})")
+    for latch, at in cycle.overlaps:
+        lines.append(f"* {latch}: S and R high together at {at:.3f} ns")
+    return lines
 
 
 def arguments_of(argv):
@@ -516,7 +574,7 @@ def arguments_of(argv):
     parser.add_argument("--environment", default="build/extracted", help="folder of the environment's cells")
     parser.add_argument("--window", type=float, default=WINDOW_NS, help="ns counted after the release")
     parser.add_argument("--step", type=float, default=STEP_PS, help="maximum time step, ps")
-    parser.add_argument("--liberty", help="print the cycle and loop of this Liberty file instead")
+    parser.add_argument("--liberty", help="print the cycle, loop, energy and spacers of this Liberty file instead")
     parser.add_argument("--verilog", default=f"build/slice/{MODULE}.v", help="gate-level slice (with --liberty)")
     parser.add_argument("--extracted", help="extracted slice whose wire capacitance loads each net (with --liberty)")
     return parser.parse_args(argv)
@@ -529,11 +587,7 @@ def main(argv=None):
         if arguments.liberty:
             wires = extracted_wires(arguments.extracted) if arguments.extracted else None
             cycle = liberty_cycle(arguments.liberty, arguments.verilog, wires)
-            print(f"liberty_cycle_ns = {cycle.cycle_ns:.4f}")
-            for line in path_lines(cycle):
-                print(f"* {line}")
-            for latch, at in cycle.overlaps:
-                print(f"* {latch}: S and R high together at {at:.3f} ns")
+            print("\n".join(liberty_lines(cycle)))
             return 0
         figures = standalone_run(arguments) if arguments.corner else signoff_run(arguments)
     except (RingError, CharacteriseError) as error:

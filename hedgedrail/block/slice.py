@@ -2,11 +2,15 @@
 # hedgedrail/block/slice.py  --  gate-level netlist and schematic of the slice
 # ---------------------------------------------------------------------------
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
 from ..catalogue import CELLS
+from ..characterise.logic import evaluate, parse
 from ..files import write_whole
+from ..synth import covers as cover_module
+from ..synth.graph import read_state_graph
 from ..synth.model import SynthError
 from ..synth.netlist import read_modules
 
@@ -89,6 +93,70 @@ def verilog(instances):
     return "\n".join(lines + ["endmodule", ""])
 
 
+# ---------------------------------------------------------------- covers of the netlist
+def latch_pins(instances):
+    """{signal: (set net, reset net)} of every hdr_rsnor_1 whose Q is signal_T and QN signal_F."""
+    found = {}
+    for cell, name, pins in instances:
+        if CELLS[cell].kind != "sequential":
+            continue
+        signal = pins["Q"].removesuffix("_T")
+        if pins["Q"] != f"{signal}_T" or pins["QN"] != f"{signal}_F":
+            raise SliceError(f"{name} drives {pins['Q']} and {pins['QN']}, not the two rails of one signal")
+        found[signal] = (pins["S"], pins["R"])
+    return found
+
+
+def cover_faults(instances, folded, signals, reset=cover_module.RESET):
+    """(signal, pin, code, RST) at every code where a latch pin of the netlist differs from its folded cover.
+
+    The gates are evaluated from the catalogue functions at all codes of the
+    signals, with RST high and low, so a pin or net swapped in the netlist
+    shows even where the ring bench never goes.
+    """
+    gates = [(CELLS[cell], pins) for cell, _, pins in instances if CELLS[cell].kind == "logic"]
+    trees = [(pins, {output: parse(cell.function[output]) for output in cell.outputs}, cell) for cell, pins in gates]
+    latches = latch_pins(instances)
+    missing = sorted(set(folded) ^ set(latches))
+    if missing:
+        raise SliceError(f"latches and folded covers differ in {' '.join(missing)}")
+
+    found = []
+    for code in itertools.product((0, 1), repeat=len(signals)):
+        for level in (1, 0):
+            levels = dict(zip(signals, code)) | {reset: level}
+            nets = {f"{signal}_{rail}": value if rail == "T" else 1 - value
+                    for signal, value in levels.items() for rail in "TF"}
+            for _ in range(len(trees) + 1):
+                changed = False
+                for pins, outputs, cell in trees:
+                    inputs = {pin: nets.get(pins[pin]) for pin in cell.inputs}
+                    for output, tree in outputs.items():
+                        value = evaluate(tree, inputs)
+                        if value is not None and nets.get(pins[output]) != value:
+                            nets[pins[output]] = value
+                            changed = True
+                if not changed:
+                    break
+            text = "".join(map(str, code))
+            for signal, (set_net, reset_net) in latches.items():
+                for pin, net, cover in (("S", set_net, folded[signal][0]), ("R", reset_net, folded[signal][1])):
+                    if nets.get(net) != int(cover_module.evaluate(cover, levels)):
+                        found.append((signal, pin, text, level))
+    return found
+
+
+def check_covers(instances, graph_path, folded_path):
+    graph = read_state_graph(graph_path)
+    folded = cover_module.read_covers(folded_path, graph, (cover_module.RESET,))
+    faults = cover_faults(instances, folded, graph.signals)
+    if faults:
+        signal, pin, code, level = faults[0]
+        raise SliceError(f"the netlist's {pin} of the {signal} latch differs from {folded_path} at "
+                         f"{len(faults)} codes, first at {code} ({' '.join(graph.signals)}) with RST {level}")
+    return 2 ** len(graph.signals)
+
+
 # ---------------------------------------------------------------- schematic
 def cell_subcircuit(schematics, cell):
     """The .subckt block of a cell's schematic, its banner left out."""
@@ -121,23 +189,52 @@ def schematic(instances, schematics):
     return "\n".join(lines) + "\n"
 
 
+def schematic_instances(path):
+    """[(cell, instance, {pin: net})] of the slice block of a schematic, supplies left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise SliceError(f"no schematic {path}")
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", MODULE]]
+    if len(starts) != 1:
+        raise SliceError(f"{path} holds {len(starts)} .subckt {MODULE} blocks, not 1")
+    found = []
+    for number, line in enumerate(lines[starts[0] + 1:], starts[0] + 2):
+        words = line.split()
+        if words[:1] == [".ends"]:
+            return found
+        if not words or words[0].startswith("*"):
+            continue
+        cell = words[-1]
+        if not words[0].startswith("X") or cell not in CELLS or len(words) != len(CELLS[cell].ports) + 2:
+            raise SliceError(f"{path}:{number}: not an instance of a catalogue cell with its ports")
+        pins = dict(zip(CELLS[cell].ports, words[1:-1]))
+        found.append((cell, words[0][1:], {pin: net for pin, net in pins.items() if pin not in SUPPLIES}))
+    raise SliceError(f"{path}: .subckt {MODULE} has no .ends")
+
+
 # ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the slice's gate-level netlist and its schematic")
     parser.add_argument("--stdrs", default="build/synth/pipeline_stage_stdrs.v", help="stdRS netlist of the stage")
     parser.add_argument("--schematics", default="cells", help="folder of CELL.spice")
+    parser.add_argument("--graph", default="tests/cases/pipeline_stage.sg", help="state graph of the controller")
+    parser.add_argument("--folded", default="tests/cases/pipeline_stage.folded.covers",
+                        help="covers with the reset folded in, which every latch pin must compute")
     parser.add_argument("--verilog", default="build/slice/hdr_slice.v")
     parser.add_argument("--schematic", default="cells/hdr_slice.spice")
     args = parser.parse_args(argv)
 
     try:
         instances = slice_instances(args.stdrs)
+        codes = check_covers(instances, args.graph, args.folded)
         text = schematic(instances, args.schematics)
-    except SliceError as error:
+    except (SliceError, SynthError) as error:
         print(f"slice: {error}", file=sys.stderr)
         return 1
     write_whole(args.verilog, verilog(instances))
     write_whole(args.schematic, text)
+    print(f"slice: every latch pin equals its folded cover at all {codes} codes, RST high and low")
     print(f"slice: {len(instances)} logic instances and {len(TAPS)} taps -> {args.verilog}, {args.schematic}")
     return 0
 

@@ -96,6 +96,8 @@ in two rows. Three targets build and check it.
 | `make slice-loads`   | extracts the routed slice and fails when the loads of the two rails of any dual-rail pair differ by more than 20 fF |
 | `make slice-picture` | rewrites doc/slice.png from the routed slice                      |
 
+A test routes two stacked slice abstracts to each other with flow/stack.tcl.
+
 CI runs `.ci/run`, which installs the missing Debian packages (python3-venv
 among them when `python3 -m venv` cannot make an environment), sets PDK_ROOT and
 FLOW_HOME to the machine's locations when they are unset, and then calls
@@ -209,7 +211,7 @@ The folders of the repository and their content are listed below.
 |----------------------|-----------------------------------------------------|
 | hedgedrail/          | Python package: layout (template, generators, cell writer), views, characteriser with its process pool, sizing study, upset study, controller synthesis with its Icarus run and trace judge, block (routing trial and slice netlists, GDS writer, rail-pair check, ring bench, layout picture) |
 | sim/                 | Verilog testbench of the controller's Icarus run    |
-| flow/                | OpenROAD scripts of the routing trial and the slice |
+| flow/                | OpenROAD scripts of the routing trial, the slice and the stacked-slice trial |
 | cells/               | schematics                                          |
 | benches/             | ngspice decks of the project's own benches          |
 | lef/, lib/, verilog/ | committed views, each rebuilt and compared in sign-off |
