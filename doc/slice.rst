@@ -233,8 +233,8 @@ netlists, without wiring (3.83 ns against 3.96 ns). A factor of 2 fails every
 row. The energy band fails a charge term of C V^2 / 2 in place of C V^2, and a
 Liberty run with the latch's rise and fall tables exchanged gives a negative
 Ro spacer, which fails its row. The Liberty holds no energy for an input edge
-that moves no output (26 per cycle, about 0.2 pJ by a separate run of the
-cells), which the Liberty figure leaves out. The cycle count must match the
+that moves no output (26 per cycle, about 0.2 pJ by a scratch run of the
+cells that is not kept in the repository), which the Liberty figure leaves out. The cycle count must match the
 cycle time within one cycle. A single missing stage does not fail the
 cycle-time band: the slowest arc (Ro_latch S to Q) is 11 percent of the loop,
 so the test that asks for it is kept as an expected failure and listed in

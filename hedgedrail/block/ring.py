@@ -542,8 +542,9 @@ def liberty_lines(cycle):
         found = cycle.least_spacer(pair)
         spacers.append(f"{pair} {'none' if found is None else f'{found[1]:.1f} ps'}")
     lines.append(f"* liberty: shortest spacer (falling to rising rail) {', '.join(spacers)}")
-    # The Liberty holds no energy for an input edge that moves no output. On
-    # the extracted cells at the typical corner (10 fF loads) ngspice drew
+    # The Liberty holds no energy for an input edge that moves no output. In
+    # a scratch run, not kept in the repository, on the extracted cells at
+    # the typical corner (10 fF loads) ngspice drew
     # about 23 fJ for an S or R fall of hdr_rsnor_1 that holds its state,
     # and at most about 5 fJ for a rise and a fall of a gate input, so the
     # slice's energy per cycle reads about 0.2 pJ (2 %) low.
