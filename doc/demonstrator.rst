@@ -181,8 +181,8 @@ fault node_cut of the slice cuts set_Ro_t1 (doc/slice.rst).
 
 f(C) is the sum of k(k - 1) / 2 over every net with k branches, a branch being
 an input pin of a gate or latch, or the output port to the environment.
-`make synth` prints the figures below in every CI run; these are from its run
-on the folded covers of Section 3.1, in the working tree of the slice issue. The paper's figures are comparisons only. The paper's
+`make synth` prints the figures below in every CI run; these are from the CI
+run of commit 5f5e922, on the folded covers of Section 3.1. The paper's figures are comparisons only. The paper's
 circuit has no reset, so the stdRS netlist is also counted without the two
 reset rails.
 
@@ -354,8 +354,8 @@ the overlap up to 0.245 ns less the spacer.
 5.6 Results
 -----------
 
-The runs of ``make icarus`` with the committed models are listed below. Every
-run closes its 20 cycles and passes. Icarus runs the same way on every
+The runs of ``make icarus`` with the committed models are listed below, from
+the CI run of commit 5f5e922. Every run closes its 20 cycles and passes. Icarus runs the same way on every
 machine, so the figures repeat in every CI run.
 
 =========  ===========  ==================  =================================

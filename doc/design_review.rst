@@ -391,9 +391,9 @@ this repository. S5 belongs to the converter cell, which is not built yet.
      - Budget rebased on measured 2-core times with a slice row, 52.5 min in
        all; tests across the cores and batched strike runs.
      - The README's time table holds the CI runs of the slice landing,
-       608 s on 8 cores (commit e166f5b) and 1364 s on 2 cores under taskset
-       (commit 6a7abfa), with the slice configuration timed as its own step:
-       341 s on 2 cores, 0.7 min over its 5 min row, with the whole run 29.8
+       626 s on 8 cores (commit 631fcf5) and 1479 s on 2 cores under taskset
+       (commit 5f5e922), with the slice configuration timed as its own step:
+       396 s on 2 cores, 1.6 min over its 5 min row, with the whole run 27.9
        min under the 52.5 min budget. It exists; the block's runs are still
        to come.
    * - S2

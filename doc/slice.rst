@@ -193,8 +193,8 @@ any port pair (Ri, Ai, RST, Ro, Ao) are above VDD / 2, found between samples
 by linear interpolation. The latch figure is the longest stretch in which S
 and R of one latch are above VDD / 2 together, which hdr_rsnor_1 does not
 allow (finding I1, doc/design_review.rst Section 5). The figures on the
-extracted slice are listed below, from ``signoff run signoff/hdr_slice.toml``
-on the slice with its pins on the left edge; CI repeats them.
+extracted slice are listed below, from the CI runs of commits 631fcf5 (8
+cores) and 5f5e922 (2 cores), which gave the same values.
 
 =============================  =============  ==============  ==============
 Figure                         tt_3p30V_25C   ss_3p00V_125C   ff_3p60V_m40C
@@ -279,7 +279,8 @@ cells' rail buffers otherwise hold both rails above VDD / 2 for a while
 (``signoff extract``) and runs hedgedrail/block/railpairs.py. Each rail's load
 is the sum of the input pin capacitances of the typical Liberty on its net
 and the capacitance of every extracted capacitor with a terminal on it. The
-figures of every pair are listed below in fF; CI prints them in every run.
+figures of every pair are listed below in fF, as the CI run of commit 5f5e922
+printed them.
 
 ======  ======  =======  =======  ======  =======  =======  ==========
 Pair    T pin   T wire   T total  F pin   F wire   F total  Difference

@@ -139,37 +139,37 @@ had 9 cells. Commit 0ec0471 runs the tests across the cores (pytest-xdist) and
 serves every strike of a node from one ngspice process. Commits 1202cc9 and
 7f07aaa hold the 17 cells of the first release and the Icarus run of the
 controller; 7f07aaa differs from 1202cc9 only in the trace reader's layout
-and one sentence of doc/design_review.rst. Commits e166f5b and 6a7abfa add the
-demonstrator slice and its sign-off configuration; 6a7abfa differs from
-e166f5b in the flows' shared Tcl file, the rail-pair check's SPICE reader, one
-pending row and the slice datasheet, none of which changes a built file.
+and one sentence of doc/design_review.rst. Commits 631fcf5 and 5f5e922 add the
+demonstrator slice and its sign-off configuration; 5f5e922 differs from
+631fcf5 only in one comment of the ring bench and one sentence of the slice
+datasheet.
 
-| Step                   | 53ee2f9, 8 cores (s) | 53ee2f9, 2 cores (s) | 0ec0471, 8 cores (s) | 0ec0471, 2 cores (s) | 1202cc9, 8 cores (s) | 7f07aaa, 2 cores (s) | e166f5b, 8 cores (s) | 6a7abfa, 2 cores (s) |
+| Step                   | 53ee2f9, 8 cores (s) | 53ee2f9, 2 cores (s) | 0ec0471, 8 cores (s) | 0ec0471, 2 cores (s) | 1202cc9, 8 cores (s) | 7f07aaa, 2 cores (s) | 631fcf5, 8 cores (s) | 5f5e922, 2 cores (s) |
 |------------------------|------|------|------|------|------|------|------|------|
-| setup (venv from PyPI) | 43   | 58   | 39   | 33   | 44   | 37   | 28   | 25   |
+| setup (venv from PyPI) | 43   | 58   | 39   | 33   | 44   | 37   | 22   | 24   |
 | cells                  | 3    | 5    | 4    | 3    | 4    | 4    | 2    | 2    |
 | lef                    | 0.4  | 0.4  | 0.3  | 0.2  | 0.4  | 0.4  | 0.2  | 0.2  |
-| extract                | 2    | 3    | 2    | 2    | 3    | 5    | 2    | 3    |
-| lib (two corners)      | 83   | 307  | 82   | 230  | 103  | 342  | 66   | 203  |
+| extract                | 2    | 3    | 2    | 2    | 3    | 5    | 1    | 4    |
+| lib (two corners)      | 83   | 307  | 82   | 230  | 103  | 342  | 58   | 211  |
 | verilog                | 0.1  | 0.2  | 0.1  | 0.1  | 0.1  | 0.2  | 0.1  | 0.1  |
 | row (routing trial)    | 3    | 3    | 3    | 3    | 4    | 3    | 2    | 2    |
-| synth                  | -    | -    | 0.7  | 0.9  | 1.0  | 1.0  | 0.5  | 0.5  |
-| icarus                 | -    | -    | -    | -    | 0.8  | 0.7  | 0.5  | 0.4  |
+| synth                  | -    | -    | 0.7  | 0.9  | 1.0  | 1.0  | 0.5  | 0.6  |
+| icarus                 | -    | -    | -    | -    | 0.8  | 0.7  | 0.3  | 0.4  |
 | slice                  | -    | -    | -    | -    | -    | -    | 2    | 2    |
 | slice-loads            | -    | -    | -    | -    | -    | -    | 1    | 1    |
-| pytest                 | 268  | 287  | 98   | 238  | 82   | 190  | 61   | 127  |
-| signoff run, library   | 248  | 710  | 116  | 430  | 134  | 486  | 87   | 257  |
-| signoff run, margin    | 259  | 722  | 169  | 602  | 165  | 619  | 137  | 396  |
-| signoff run, slice     | -    | -    | -    | -    | -    | -    | 214  | 341  |
-| whole .ci/run          | 919  | 2108 | 520  | 1549 | 547  | 1696 | 608  | 1364 |
+| pytest                 | 268  | 287  | 98   | 238  | 82   | 190  | 55   | 120  |
+| signoff run, library   | 248  | 710  | 116  | 430  | 134  | 486  | 73   | 261  |
+| signoff run, margin    | 259  | 722  | 169  | 602  | 165  | 619  | 121  | 449  |
+| signoff run, slice     | -    | -    | -    | -    | -    | -    | 284  | 396  |
+| whole .ci/run          | 919  | 2108 | 520  | 1549 | 547  | 1696 | 626  | 1479 |
 
 The 0ec0471 runs collected 455 tests: the 447 of commit 17a6233 and eight new
 tests of the ngspice session. The 1202cc9 and 7f07aaa runs collected 519, and
-the e166f5b and 6a7abfa runs 628, of which one is an expected failure
-(signoff/pending, slice:liberty_stage). The strike tables of every run
+the 631fcf5 and 5f5e922 runs 680, of which two are expected failures
+(signoff/pending, slice:liberty_stage and slice:edge_swap). The strike tables of every run
 compared equal to the committed reports (48 rows per corner, 0 differences).
-While the 2-core runs of 0ec0471, 7f07aaa and 6a7abfa were under way, other
-work used the remaining six cores of the machine, less of it during 6a7abfa
+While the 2-core runs of 0ec0471, 7f07aaa and 5f5e922 were under way, other
+work used the remaining six cores of the machine, less of it during 5f5e922
 than during 7f07aaa.
 
 The library's sign-off holds the upset study. Its spec group, mostly the
@@ -179,25 +179,28 @@ runs the dr_hold study twice. The margin configuration runs 450 simulations:
 20 corner points and 120 mismatch samples for each of its three decks. The
 slice configuration is mostly its ring bench, one 205 ns transient of the
 extracted slice per corner (150 to 220 s each on one core); on 2 cores two
-corners run at once and the third after them.
+corners run at once and the third after them. A step limit of 25 ps at
+reltol 1e-4 ran 40 percent faster in a scratch run but moved the cycle time
+by 0.3 percent, against 0.02 percent at the 5 ps limit, so the bench keeps
+5 ps while the run stays within the budget.
 
 The plan's budget for the whole first release on 2 cores is 52.5 minutes
 against the 60-minute CI limit (architecture Section 9). The 2-core run of
-6a7abfa is set against it below. The slice configuration takes 0.7 minutes
-more than its row, and the whole run stays 29.8 minutes under the budget; the
+5f5e922 is set against it below. The slice configuration takes 1.6 minutes
+more than its row, and the whole run stays 27.9 minutes under the budget; the
 converter cell, the block and the fast corner are still to come.
 
-| Step (2 cores)                                   | Budget (min) | 6a7abfa (min) |
+| Step (2 cores)                                   | Budget (min) | 5f5e922 (min) |
 |--------------------------------------------------|--------------|---------------|
 | setup                                            | 1            | 0.4           |
 | cells and extraction                             | 0.5          | 0.1           |
-| characterisation                                 | 12           | 3.4           |
+| characterisation                                 | 12           | 3.5           |
 | routing trial, synthesis, Icarus, slice and loads | 3           | 0.1           |
-| project tests (pytest)                           | 4            | 2.1           |
-| signoff run, library                             | 15           | 4.3           |
-| signoff run, margin                              | 12           | 6.6           |
-| signoff run, slice                               | 5            | 5.7           |
-| total                                            | 52.5         | 22.7          |
+| project tests (pytest)                           | 4            | 2.0           |
+| signoff run, library                             | 15           | 4.4           |
+| signoff run, margin                              | 12           | 7.5           |
+| signoff run, slice                               | 5            | 6.6           |
+| total                                            | 52.5         | 24.6          |
 
 The sizing studies (`make sizing`) are not part of CI. On 8 cores the study of
 hdr_cdr_1 took 78 s and the margin study of the three ratioed cells 144 s, with
