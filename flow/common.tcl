@@ -21,6 +21,12 @@ proc timed {step body} {
   puts [format "%s step %s: %.1f s" $::flow $step [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
+# ---------------------------------------------------------------- kit
+if {![info exists ::env(PDK_ROOT)]} {
+  fail "PDK_ROOT is not set"
+}
+set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+
 # ---------------------------------------------------------------- read
 proc read_design {tech_lef site_lef lef_dir netlist design} {
   read_lef $tech_lef

@@ -4,10 +4,6 @@
 set flow slice
 source [file join [file dirname [info script]] common.tcl]
 
-if {![info exists ::env(PDK_ROOT)]} {
-  fail "PDK_ROOT is not set"
-}
-set tech_lef  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set site_lef  [setting SLICE_SITE    lef/hdr_hv_site.lef]
 set lef_dir   [setting SLICE_LEF     build/lef]
 set netlist   [setting SLICE_VERILOG build/slice/hdr_slice.v]

@@ -4,10 +4,6 @@
 set flow stack
 source [file join [file dirname [info script]] common.tcl]
 
-if {![info exists ::env(PDK_ROOT)]} {
-  fail "PDK_ROOT is not set"
-}
-set tech_lef  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set site_lef  [setting STACK_SITE    lef/hdr_hv_site.lef]
 set slice_lef [setting STACK_LEF     lef/hdr_slice.lef]
 set netlist   [setting STACK_VERILOG tests/cases/slice_stack.v]
