@@ -17,7 +17,8 @@ from ..characterise.errors import CharacteriseError
 from .eventsim import (Delays, EventError, EventRun, Gate, critical_loop, cycle_energy, least, pair_spacers,
                        path_lines, read_gates, unmoved_edges)
 from .railpairs import RailPairsError, read_extracted
-from .slice import INPUTS, MODULE, OUTPUTS, PORTS
+from .slice import INPUTS, MODULE, OUTPUTS, PORTS, SliceError
+from .slice import subcircuit as slice_subcircuit
 
 PROGRAM   = "ring"
 STEM      = "ring"
@@ -72,18 +73,10 @@ def node(name):
 # ---------------------------------------------------------------- netlists
 def subcircuit(text, name, where):
     """Lines of the one .subckt NAME block of a netlist text."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == name]
-    if len(starts) != 1:
-        raise RingError(f"{where} holds {len(starts)} .subckt {name} blocks, not 1")
-    for index in range(starts[0] + 1, len(lines)):
-        words = lines[index].split()
-        if words and words[0].lower() == ".subckt":
-            break
-        if words and words[0].lower() == ".ends":
-            return lines[starts[0]:index + 1]
-    raise RingError(f"{where}: .subckt {name} has no .ends")
+    try:
+        return slice_subcircuit(text, name, where)
+    except SliceError as error:
+        raise RingError(str(error)) from None
 
 
 def renamed_cell(folder, cell):

@@ -158,6 +158,22 @@ def check_covers(instances, graph_path, folded_path):
 
 
 # ---------------------------------------------------------------- schematic
+def subcircuit(text, name, where):
+    """Lines of the one .subckt NAME block of a netlist text."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == name]
+    if len(starts) != 1:
+        raise SliceError(f"{where} holds {len(starts)} .subckt {name} blocks, not 1")
+    for index in range(starts[0] + 1, len(lines)):
+        words = lines[index].split()
+        if words and words[0].lower() == ".subckt":
+            break
+        if words and words[0].lower() == ".ends":
+            return lines[starts[0]:index + 1]
+    raise SliceError(f"{where}: .subckt {name} has no .ends")
+
+
 def cell_subcircuit(schematics, cell):
     """The .subckt block of a cell's schematic, its banner left out."""
     path = Path(schematics) / f"{cell}.spice"
@@ -194,15 +210,12 @@ def schematic_instances(path):
     path = Path(path)
     if not path.is_file():
         raise SliceError(f"no schematic {path}")
-    lines = path.read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", MODULE]]
-    if len(starts) != 1:
-        raise SliceError(f"{path} holds {len(starts)} .subckt {MODULE} blocks, not 1")
+    text = path.read_text()
+    block = subcircuit(text, MODULE, path)
+    first = text.splitlines().index(block[0])
     found = []
-    for number, line in enumerate(lines[starts[0] + 1:], starts[0] + 2):
+    for number, line in enumerate(block[1:-1], first + 2):
         words = line.split()
-        if words[:1] == [".ends"]:
-            return found
         if not words or words[0].startswith("*"):
             continue
         cell = words[-1]
@@ -210,7 +223,7 @@ def schematic_instances(path):
             raise SliceError(f"{path}:{number}: not an instance of a catalogue cell with its ports")
         pins = dict(zip(CELLS[cell].ports, words[1:-1]))
         found.append((cell, words[0][1:], {pin: net for pin, net in pins.items() if pin not in SUPPLIES}))
-    raise SliceError(f"{path}: .subckt {MODULE} has no .ends")
+    return found
 
 
 # ---------------------------------------------------------------- command line
