@@ -9,7 +9,7 @@ CONFIG     := signoff/hdr_hv.toml
 MARGIN     := signoff/hdr_hv_margin.toml
 SLICE      := signoff/hdr_slice.toml
 
-LOGIC      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1 \
+LOGIC      := hdr_inv_1 hdr_cdr_1 hdr_csr_1 hdr_rsnor_1 hdr_rep_1 hdr_s2dr_1 \
               hdr_and2_1 hdr_or2_1 hdr_ao21_1 hdr_oa21_1 \
               hdr_buf_1 hdr_buf_4 hdr_tiehi_1 hdr_tielo_1
 CELLS      := $(LOGIC) hdr_tap_1 hdr_fill_1 hdr_fill_2 hdr_fill_4
@@ -40,7 +40,7 @@ export FLOW_HOME
 TIMED = TIMEFORMAT="time $@: %R s"; time
 
 .PHONY: all setup cells lef extract lib verilog views row slice slice-loads slice-picture sizing seu-spacing seu-check \
-        seu-reports synth synth-files icarus signoff pytest test pending clean
+        seu-reports s2dr-hazard synth synth-files icarus signoff pytest test pending clean
 
 all: signoff
 
@@ -124,6 +124,16 @@ seu-check:
 seu-reports:
 	$(PYTHON) -m hedgedrail.upset collect --run $(SIGNOFF_RUN) --reports reports
 
+# ---------------------------------------------------------------- converter hazard
+# The crossing gap of hdr_s2dr_1 in the last sign-off run's both-high bench,
+# against the Liberty delays at the same point, at both library corners
+S2DR_CORNERS := typ_3p30V_25C slow_3p00V_125C
+
+s2dr-hazard:
+	$(TIMED) for corner in $(S2DR_CORNERS); do \
+	  $(PYTHON) -m hedgedrail.characterise.hazard --values $(SIGNOFF_RUN)/values.csv \
+	    --liberty lib/hdr_hv_$$corner.lib --corner $$corner || exit 1; done
+
 # ---------------------------------------------------------------- controller synthesis
 GRAPH      := tests/cases/pipeline_stage
 SYNTH      := $(PYTHON) -m hedgedrail.synth
@@ -166,6 +176,7 @@ pending:
 test: views row synth icarus slice slice-loads pytest pending
 	TIMEFORMAT="time signoff: %R s"; time signoff run $(CONFIG)
 	$(PYTHON) -m hedgedrail.upset compare --run $(SIGNOFF_RUN) --reports reports
+	$(MAKE) --no-print-directory s2dr-hazard
 	TIMEFORMAT="time signoff margin: %R s"; time signoff run $(MARGIN)
 	TIMEFORMAT="time signoff slice: %R s"; time signoff run $(SLICE)
 

@@ -300,8 +300,9 @@ repository, except where the last column names a run.
        no both-high time in 80 of the review's runs, or have the cover
        checker treat both rails high as reachable and show that no latch is
        set or reset by it.
-     - Not built yet (block of the demonstrator, pending row with this
-       rule).
+     - The converter hdr_s2dr_1 is built (finding S5 below). Its use at
+       the block edge is not built yet (block of the demonstrator, pending
+       row block:two_slices).
    * - D3
      - An illegal input (S and R, or A_T and A_F, high together) gives 0 V
        on both outputs of the changed cells instead of VDD, and the plan did
@@ -370,9 +371,9 @@ time that S and R of a latch are high together.
 6. Findings on the slice
 ========================
 
-Findings S1 to S4 of the plan's review of the slice and the block
+Findings S1 to S5 of the plan's review of the slice and the block
 (hedgedrail-hv design review, Section 5) are kept below with their covers in
-this repository. S5 belongs to the converter cell, which is not built yet.
+this repository.
 
 .. list-table::
    :header-rows: 1
@@ -433,6 +434,22 @@ this repository. S5 belongs to the converter cell, which is not built yet.
        CI. With RST_F folded in, Set(Ro) is a chain of three AND2 gates, and
        node_cut removes the wire of set_Ro_t1 between the first two; its lvs
        fails with set_ro_t1 unmatched (doc/slice.rst Section 8). It exists.
+   * - S5
+     - hdr_rsnor_1 used as a converter sees S and R high on every rising
+       input, which its Liberty and Verilog call illegal, so Icarus shows X
+       for 0.5 ns at a 0.3 ns overlap and the model's Q delay uses a fall
+       arc (0.27 ns against 0.43 ns in ngspice).
+     - low
+     - The converter cell hdr_s2dr_1 with combinational models (Y_T = A,
+       Y_F = !A) and the NOR latch inside.
+     - hdr_s2dr_1 (doc/cells.rst Section 9) is signed off in
+       signoff/hdr_hv.toml. Its rows s2dr_both_high_* hold 0 ps at 0.1 and
+       2 ns slews with 1 and 21 fF in both orders at both library corners,
+       its arcs check simulates A to Y_T and A to Y_F, and ``make
+       s2dr-hazard`` compares the bench's crossing gap with the Liberty.
+       tests/test_verilog.py runs its model in Icarus through a spacer with
+       no X after the first edge. It exists; its use at the block edge comes
+       with the block (pending row block:two_slices).
 
 7. Review of the slice
 ======================

@@ -66,6 +66,7 @@ hdr_cdr_1    Q_F 1, B_T 5, A_T 6, A_F 14, B_F 16, Q_T 20
 hdr_csr_1    B 1, A 3, Q 12
 hdr_rsnor_1  QN 1, S 6, R 14, Q 19
 hdr_rep_1    Q_F 1, A_T 5, A_F 12, Q_T 17
+hdr_s2dr_1   Y_F 1, A 11, Y_T 24
 hdr_and2_1   A 1, B 3, Y 5
 hdr_or2_1    A 1, B 3, Y 5
 hdr_ao21_1   B 1, A1 3, A2 5, Y 8

@@ -84,6 +84,17 @@ def _combinational(name, inputs, function):
     )
 
 
+def _converter(name):
+    """Single-rail to dual-rail converter, Y_T = A and Y_F = !A, both combinational."""
+    return Cell(
+        name=name, ports=("A", "Y_T", "Y_F") + SUPPLIES,
+        inputs=("A",), outputs=("Y_T", "Y_F"), function={"Y_T": "A", "Y_F": "!A"},
+        arcs=tuple(Arc("A", edge, output, sense, {})
+                   for output, sense in (("Y_T", "positive_unate"), ("Y_F", "negative_unate"))
+                   for edge in ("rise", "fall")),
+    )
+
+
 def _tie(name, level):
     return Cell(name=name, ports=("Y",) + SUPPLIES, outputs=("Y",), function={"Y": level})
 
@@ -154,6 +165,7 @@ CELLS = {
     "hdr_or2_1": _combinational("hdr_or2_1", ("A", "B"), "A | B"),
     "hdr_ao21_1": _combinational("hdr_ao21_1", ("A1", "A2", "B"), "(A1 & A2) | B"),
     "hdr_oa21_1": _combinational("hdr_oa21_1", ("A1", "A2", "B"), "(A1 | A2) & B"),
+    "hdr_s2dr_1": _converter("hdr_s2dr_1"),
     "hdr_buf_1": _combinational("hdr_buf_1", ("A",), "A"),
     "hdr_buf_4": _combinational("hdr_buf_4", ("A",), "A"),
     "hdr_tiehi_1": _tie("hdr_tiehi_1", "1"),

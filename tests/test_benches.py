@@ -202,3 +202,36 @@ def test_pair_benches_fail_missing_netlist(cell, tmp_path):
         bench_figure(bench, tmp_path / "absent.spice", tmp_path, figure)
     with pytest.raises(CharacteriseError, match="include file"):
         bench_figure(overlap_bench, tmp_path / "absent.spice", tmp_path, "overlap_ps")
+
+
+# ---------------------------------------------------------------- converter
+CONVERTER_BENCH = "s2dr_both_high.sp"
+CONVERTER_POINTS = ("fast_yt1_yf21_ps", "fast_yt21_yf1_ps", "slow_yt1_yf21_ps", "slow_yt21_yf1_ps")
+CONVERTER_GAPS = ("gap_a_rise_ps", "gap_a_fall_ps", "least_gap_ps")
+
+
+def test_converter_never_both_high(tmp_path):
+    netlist = schematic_as_devices(ROOT / "cells" / "hdr_s2dr_1.spice", tmp_path)
+    figures = bench_figures(CONVERTER_BENCH, netlist, tmp_path, CONVERTER_POINTS + CONVERTER_GAPS)
+    assert [figures[name] for name in CONVERTER_POINTS] == [0, 0, 0, 0]
+
+    # The falling output crosses first on both edges: 139 and 322 ps at the
+    # gap point on the schematic, at least 100 ps at any point.
+    assert 100 < figures["least_gap_ps"] <= min(figures["gap_a_rise_ps"], figures["gap_a_fall_ps"])
+
+
+def test_converter_bench_sees_an_inverter_alone(tmp_path):
+    # Y_T = A and Y_F = !A through one inverter, the conversion of review
+    # finding D2: Y_F falls an inverter delay after Y_T has risen, 87 and
+    # 18 ps at the 0.1 ns points. At 2 ns the inverter switches while A
+    # passes VDD / 2, so the slow points show no overlap.
+    figures = bench_figures(CONVERTER_BENCH, CASES / "s2dr_inverter_only.spice", tmp_path,
+                            CONVERTER_POINTS + ("gap_a_rise_ps",))
+    assert figures["fast_yt1_yf21_ps"] > 50, figures
+    assert figures["fast_yt21_yf1_ps"] > 10, figures
+    assert figures["gap_a_rise_ps"] < 0
+
+
+def test_converter_bench_fails_missing_netlist(tmp_path):
+    with pytest.raises(CharacteriseError, match="include file"):
+        bench_figure(CONVERTER_BENCH, tmp_path / "absent.spice", tmp_path, CONVERTER_POINTS[0])

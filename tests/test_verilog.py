@@ -305,15 +305,62 @@ endmodule
 """
 
 
-def test_dual_rail_simulation(tmp_path):
-    assert run(LIB, tmp_path / "verilog", "hdr_cdr_1").returncode == 0
-    (tmp_path / "bench.v").write_text(BENCH)
-    compile_models(tmp_path, [tmp_path / "bench.v", tmp_path / "verilog" / "hdr_cdr_1.v"], "-gspecify")
+def simulate(tmp_path, cell, bench):
+    """{label: output levels} printed by a bench of one cell's model, with its specify delays."""
+    assert run(LIB, tmp_path / "verilog", cell).returncode == 0
+    (tmp_path / "bench.v").write_text(bench)
+    compile_models(tmp_path, [tmp_path / "bench.v", tmp_path / "verilog" / f"{cell}.v"], "-gspecify")
     done = subprocess.run([tool("vvp"), "-n", str(tmp_path / "models.vvp")], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    levels = dict(line.split() for line in done.stdout.splitlines() if len(line.split()) == 2)
+    return dict(line.split() for line in done.stdout.splitlines() if len(line.split()) == 2)
+
+
+def test_dual_rail_simulation(tmp_path):
+    levels = simulate(tmp_path, "hdr_cdr_1", BENCH)
     # A_T rises last at 10 ns: Q_F falls 0.307 ns later, Q_T rises 0.412 ns later
     assert levels == {
         "spacer": "xx", "one": "xx", "set_q_f": "x0", "set_q_t": "10", "set": "10",
         "set_spacer": "10", "hold": "10", "reset": "01", "reset_spacer": "01", "illegal": "xx",
     }
+
+
+# ---------------------------------------------------------------- converter
+def test_converter_paths_take_each_output_edge(tmp_path):
+    # middle entries [1][2]: Y_T rises 0.490 and falls 0.370 ns, Y_F rises
+    # 0.610 and falls 0.270 ns
+    text = model(tmp_path, cell="hdr_s2dr_1")
+    assert paths(text) == {"(A => Y_T)": "(0.490, 0.370)", "(A => Y_F)": "(0.610, 0.270)"}
+    assert "assign Y_T = A;" in text
+    assert "assign Y_F = ~A;" in text
+
+
+CONVERTER_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg A = 0;
+  wire Y_T, Y_F;
+  hdr_s2dr_1 converter (.A(A), .Y_T(Y_T), .Y_F(Y_F));
+
+  initial begin
+    #5 A = 1;
+    #5 A = 0;
+  end
+
+  initial begin
+    #4    $display("low %b%b", Y_T, Y_F);
+    #1.3  $display("rise_spacer %b%b", Y_T, Y_F);
+    #0.3  $display("high %b%b", Y_T, Y_F);
+    #4.0  $display("held %b%b", Y_T, Y_F);
+    #0.9  $display("fall_spacer %b%b", Y_T, Y_F);
+    #0.2  $display("low_again %b%b", Y_T, Y_F);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_converter_simulation_passes_a_spacer(tmp_path):
+    levels = simulate(tmp_path, "hdr_s2dr_1", CONVERTER_BENCH)
+    # A rises at 5 ns: Y_F falls at 5.270 and Y_T rises at 5.490; A falls at
+    # 10 ns: Y_T falls at 10.370 and Y_F rises at 10.610
+    assert levels == {"low": "01", "rise_spacer": "00", "high": "10", "held": "10",
+                      "fall_spacer": "00", "low_again": "01"}

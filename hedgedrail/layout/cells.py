@@ -35,6 +35,7 @@ def _generators(factory):
         "hdr_csr_1": (lambda: _columns_cell(factory, "csr", "celements", "SingleRailCElement"), {}),
         "hdr_rep_1": (lambda: _columns_cell(factory, "rep", "celements", "DualRailRepeater"), {}),
         "hdr_rsnor_1": (lambda: _columns_cell(factory, "rsnor", "latches", "NorLatch"), {}),
+        "hdr_s2dr_1": (lambda: _columns_cell(factory, "s2dr", "latches", "NorConverter"), {}),
         "hdr_buf_1": (lambda: _columns_cell(factory, "buf1", "support", "BufferOne"), {}),
         "hdr_buf_4": (lambda: _columns_cell(factory, "buf4", "support", "BufferFour"), {}),
         "hdr_tiehi_1": (lambda: _columns_cell(factory, "tiehi", "support", "TieHigh"), {}),

@@ -222,3 +222,223 @@ class NorLatch(ColumnsCell):
 
         return self._constraints(
             activecolumns, (low_polyrow, high_polyrow), m1rows, m1columns)
+
+
+class NorConverter(ColumnsCell):
+    """Single-rail to dual-rail converter: NOR latch with S = A and R = !A.
+
+    The gate order is Y_F buffer, set NOR, input inverter, reset NOR, Y_T
+    buffer. The set gate and the inverter share a supply column and one low
+    poly row for A, and the inverter's drain meets the reset gate on the low
+    row. QNI and QI cross the inverter on the middle and high rows, and pass
+    under the inverter's drain strap in poly.
+    """
+
+    # device sizes, "min" or "max" per group
+    SIZES = {
+        "nor": "max",           # A, AN and the cross-coupled gates
+        "input": "max",         # A -> AN
+        "inverter": "max",      # QI -> QB, QNI -> QNB
+        "driver": "max",        # QB -> Y_T, QNB -> Y_F
+    }
+
+    # Metal2 track of each pin strip, x = (k + 0.5) * 0.48 um
+    PIN_TRACKS = {
+        "Y_F": 1,
+        "A": 11,
+        "Y_T": 24,
+    }
+
+    def build_generator(self):
+        circuit = self.circuit
+        size = self.SIZES
+        track = {pin: self.on_track(k) for pin, k in self.PIN_TRACKS.items()}
+        driver = (size["driver"],)
+        inverter = (size["inverter"],)
+        column = self._activecolumn
+
+        # nets
+        a = circuit.new_net(name="A", external=True)
+        y_t = circuit.new_net(name="Y_T", external=True)
+        y_f = circuit.new_net(name="Y_F", external=True)
+        an = circuit.new_net(name="AN", external=False)
+        qi = circuit.new_net(name="QI", external=False)
+        qni = circuit.new_net(name="QNI", external=False)
+        qb = circuit.new_net(name="QB", external=False)
+        qnb = circuit.new_net(name="QNB", external=False)
+        p_set = circuit.new_net(name="P_SET", external=False)
+        p_reset = circuit.new_net(name="P_RESET", external=False)
+
+        # Y_F driver and QNB inverter
+        yf_drains = self._drains("yf", y_f, driver, driver)
+        yf_driver_column, yf_driver_knot = self._gate_column(
+            "yf_driver", qnb, size["driver"], size["driver"])
+        qnb_drains = self._drains("qnb", qnb, inverter, inverter)
+        qnb_pad = self.polypad(name="qnb_pad", net=qnb, left=yf_drains.strap)
+        qnb_row = self.m1row(name="qnb_row", elements=(qnb_pad, qnb_drains.knot))
+        yf_pin, yf_pin_knot = self._pin_strip("yf", y_f, left=track["Y_F"], bottom=qnb_pad)
+        yf_row = self.m1row(name="yf_row", elements=(yf_drains.knot, yf_pin_knot))
+        qnb_inverter_column, qnb_inverter_knot = self._gate_column(
+            "qnb_inverter", qni, size["inverter"], size["inverter"])
+        qnb_inverter_pad = self.polypad(
+            name="qnb_inverter_pad", net=qni, left=qnb_drains.strap)
+
+        # set NOR, QNI = !(A | QI), feedback gate outer
+        qni_psd, qni_psd_tie = self._drain(
+            name="qni_psd", net=qni, nmos=False, neighbours=(size["nor"],))
+        set_output_column = column("set_output", self.vss_sd(name="vss_set_outer"), qni_psd)
+        set_feedback_column, set_feedback_knot = self._gate_column(
+            "set_feedback", qi, size["nor"], size["nor"])
+        set_feedback_pad = self.polypad(
+            name="set_feedback_pad", net=qi, left=set_feedback_column)
+        qni_nsd, qni_nsd_tie = self._drain(
+            name="qni_nsd", net=qni, nmos=True, neighbours=(size["nor"],))
+        p_set_psd = self.signal_psd(name="p_set_psd", net=p_set, with_contact=False)
+        set_diffusion_column = column(
+            "set_diffusion", qni_nsd, p_set_psd, left=set_feedback_pad)
+        s_column, s_knot = self._gate_column("s_gate", a, size["nor"], size["nor"])
+
+        # input inverter, AN = !A, on the set gate's supply column
+        a_column, a_knot = self._gate_column("a_gate", a, size["input"], size["input"])
+        a_pad = self.polypad(name="a_pad", net=a)
+
+        # QNI and QI reach the far side in poly under the AN strap
+        qni_left_pad = self.polypad(name="qni_left_pad", net=qni, left=a_column)
+        qi_left_pad = self.polypad(name="qi_left_pad", net=qi, left=a_column)
+        an_drains = self._drains("an", an, (size["input"],), (size["input"],))
+        an_column = column("an_diffusion", *an_drains.diffusions,
+                           left=(qni_left_pad, qi_left_pad))
+        qni_right_pad = self.polypad(name="qni_right_pad", net=qni, left=an_drains.strap)
+        qi_right_pad = self.polypad(name="qi_right_pad", net=qi, left=an_drains.strap)
+        r_pad = self.polypad(name="r_pad", net=an, left=an_drains.strap)
+
+        # reset NOR, QI = !(AN | QNI), feedback gate outer
+        qi_psd, qi_psd_tie = self._drain(
+            name="qi_psd", net=qi, nmos=False, neighbours=(size["nor"],))
+        reset_output_column = column(
+            "reset_output", self.vss_sd(name="vss_reset_inner"), qi_psd,
+            left=(qni_right_pad, qi_right_pad, r_pad))
+        r_column, r_knot = self._gate_column("r_gate", an, size["nor"], size["nor"])
+        qi_nsd, qi_nsd_tie = self._drain(
+            name="qi_nsd", net=qi, nmos=True, neighbours=(size["nor"],))
+        p_reset_psd = self.signal_psd(name="p_reset_psd", net=p_reset, with_contact=False)
+        reset_diffusion_column = column("reset_diffusion", qi_nsd, p_reset_psd)
+        reset_feedback_column, reset_feedback_knot = self._gate_column(
+            "reset_feedback", qni, size["nor"], size["nor"])
+        reset_feedback_pad = self.polypad(
+            name="reset_feedback_pad", net=qni, left=reset_diffusion_column)
+
+        # QB inverter and Y_T driver
+        qi_riser_low = self.m1knot(name="qi_riser_low", net=qi)
+        qi_riser_high = self.m1knot(name="qi_riser_high", net=qi)
+        qi_riser = self.m1column(
+            name="qi_riser", elements=(qi_riser_low, qi_riser_high), left=reset_feedback_pad)
+        qb_inverter_pad = self.polypad(name="qb_inverter_pad", net=qi, left=qi_riser)
+        qb_inverter_column, qb_inverter_knot = self._gate_column(
+            "qb_inverter", qi, size["inverter"], size["inverter"], left=qb_inverter_pad)
+        qb_drains = self._drains("qb", qb, inverter, inverter)
+        qb_pad = self.polypad(name="qb_pad", net=qb, left=qb_drains.strap)
+        qb_row = self.m1row(name="qb_row", elements=(qb_drains.knot, qb_pad))
+        yt_driver_column, yt_driver_knot = self._gate_column(
+            "yt_driver", qb, size["driver"], size["driver"])
+        yt_drains = self._drains("yt", y_t, driver, driver)
+        yt_pin, yt_pin_knot = self._pin_strip("yt", y_t, left=track["Y_T"], top=qb_pad)
+        yt_row = self.m1row(name="yt_row", elements=(yt_pin_knot, yt_drains.knot))
+
+        # QNI: both drains on the middle row, out to the QNB inverter and
+        # through the jumper to the reset feedback gate
+        qni_psd_knot = self.m1knot(name="qni_psd_knot", net=qni)
+        qni_nsd_knot = self.m1knot(name="qni_nsd_knot", net=qni)
+        qni_psd_strap = self._strap(name="qni_psd_strap", elements=(qni_psd_knot, qni_psd_tie))
+        qni_nsd_strap = self._strap(name="qni_nsd_strap", elements=(qni_nsd_tie, qni_nsd_knot))
+        qni_left_row = self.m1row(name="qni_left_row", elements=(
+            qnb_inverter_pad, qni_psd_knot, qni_nsd_knot, qni_left_pad))
+        qni_right_row = self.m1row(name="qni_right_row", elements=(
+            qni_right_pad, reset_feedback_pad))
+
+        # QI: PMOS drain on the high row, NMOS drain on the low row, joined
+        # by the riser right of the reset feedback gate
+        qi_psd_knot = self.m1knot(name="qi_psd_knot", net=qi)
+        qi_nsd_knot = self.m1knot(name="qi_nsd_knot", net=qi)
+        qi_psd_strap = self._strap(name="qi_psd_strap", elements=(qi_psd_knot, qi_psd_tie))
+        qi_nsd_strap = self._strap(name="qi_nsd_strap", elements=(qi_nsd_tie, qi_nsd_knot))
+        qi_left_row = self.m1row(name="qi_left_row", elements=(set_feedback_pad, qi_left_pad))
+        qi_right_row = self.m1row(name="qi_right_row", elements=(
+            qi_right_pad, qi_psd_knot, qi_riser_high, qb_inverter_pad))
+        qi_low_row = self.m1row(name="qi_low_row", elements=(qi_nsd_knot, qi_riser_low))
+
+        # A pin strip through its pad, below the middle row; AN to the reset gate
+        a_pin = self.m1pin(name="a_pin", elements=a_pad, left=(set_diffusion_column, track["A"]),
+                           top=qni_left_row)
+        an_row = self.m1row(name="an_row", elements=(an_drains.knot, r_pad))
+
+        activecolumns = (
+            column("yf_diffusion", *yf_drains.diffusions),
+            yf_driver_column,
+            column("supply_left", self.vss_sd(name="vss_left"), self.vdd_sd(name="vdd_left")),
+            column("gap_left"),
+            column("qnb_diffusion", *qnb_drains.diffusions),
+            qnb_inverter_column,
+            column("supply_qnb", self.vss_sd(name="vss_qnb"), self.vdd_sd(name="vdd_qnb")),
+            column("gap_set"),
+            set_output_column,
+            set_feedback_column,
+            set_diffusion_column,
+            s_column,
+            column("supply_a", self.vss_sd(name="vss_a"), self.vdd_sd(name="vdd_a")),
+            a_column,
+            an_column,
+            column("gap_reset"),
+            reset_output_column,
+            r_column,
+            reset_diffusion_column,
+            reset_feedback_column,
+            column("supply_reset", self.vss_sd(name="vss_reset_outer"),
+                   self.vdd_sd(name="vdd_reset")),
+            qb_inverter_column,
+            column("qb_diffusion", *qb_drains.diffusions),
+            column("gap_right"),
+            column("supply_right", self.vss_sd(name="vss_right"), self.vdd_sd(name="vdd_right")),
+            yt_driver_column,
+            self._last_diffusion("yt_diffusion", yt_drains, left=yt_pin),
+        )
+
+        # poly rows
+        low_polyrow = self.multipolyrow(name="low_polyrow", rows=(
+            self.polyrow(name="qnb_polyrow", elements=(yf_driver_knot, qnb_pad)),
+            self.polyrow(name="a_polyrow", elements=(s_knot, a_pad, a_knot)),
+            self.polyrow(name="r_polyrow", elements=(r_pad, r_knot)),
+        ))
+        mid_polyrow = self.multipolyrow(name="mid_polyrow", rows=(
+            self.polyrow(name="qnb_inverter_polyrow",
+                         elements=(qnb_inverter_pad, qnb_inverter_knot)),
+            self.polyrow(name="qni_jumper", elements=(qni_left_pad, qni_right_pad)),
+            self.polyrow(name="reset_feedback_polyrow",
+                         elements=(reset_feedback_pad, reset_feedback_knot)),
+        ))
+        high_polyrow = self.multipolyrow(name="high_polyrow", rows=(
+            self.polyrow(name="set_feedback_polyrow",
+                         elements=(set_feedback_knot, set_feedback_pad)),
+            self.polyrow(name="qi_jumper", elements=(qi_left_pad, qi_right_pad)),
+            self.polyrow(name="qb_inverter_polyrow",
+                         elements=(qb_inverter_pad, qb_inverter_knot)),
+            self.polyrow(name="qb_polyrow", elements=(qb_pad, yt_driver_knot)),
+        ))
+
+        # metal1 rows
+        low_m1row = self.multim1row(name="low_m1row", rows=(
+            qnb_row, an_row, qi_low_row, yt_row))
+        mid_m1row = self.multim1row(name="mid_m1row", rows=(qni_left_row, qni_right_row))
+        high_m1row = self.multim1row(name="high_m1row", rows=(
+            yf_row, qi_left_row, qi_right_row, qb_row))
+
+        # metal1 columns, left to right
+        m1columns = (
+            yf_drains.strap, yf_pin, qnb_drains.strap, qni_psd_strap, qni_nsd_strap, a_pin,
+            an_drains.strap, qi_psd_strap, qi_nsd_strap, qi_riser, qb_drains.strap,
+            yt_pin, yt_drains.strap,
+        )
+
+        return self._constraints(
+            activecolumns, (low_polyrow, mid_polyrow, high_polyrow),
+            (low_m1row, mid_m1row, high_m1row), m1columns)

@@ -840,6 +840,74 @@ library (views_typ) {
     }
   }
 
+  cell (hdr_s2dr_1) {
+    area : 79.0272;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0103;
+    }
+    pin (Y_T) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (delay_3x5) {
+          values ("0.410, 0.440, 0.470, 0.500, 0.530", \
+                 "0.430, 0.460, 0.490, 0.520, 0.550", \
+                 "0.450, 0.480, 0.510, 0.540, 0.570");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260", \
+                 "0.160, 0.190, 0.220, 0.250, 0.280");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.290, 0.320, 0.350, 0.380, 0.410", \
+                 "0.310, 0.340, 0.370, 0.400, 0.430", \
+                 "0.330, 0.360, 0.390, 0.420, 0.450");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.100, 0.130, 0.160, 0.190, 0.220", \
+                 "0.120, 0.150, 0.180, 0.210, 0.240", \
+                 "0.140, 0.170, 0.200, 0.230, 0.260");
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_type : combinational;
+        timing_sense : negative_unate;
+        cell_rise (delay_3x5) {
+          values ("0.530, 0.560, 0.590, 0.620, 0.650", \
+                 "0.550, 0.580, 0.610, 0.640, 0.670", \
+                 "0.570, 0.600, 0.630, 0.660, 0.690");
+        }
+        rise_transition (delay_3x5) {
+          values ("0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270", \
+                 "0.170, 0.200, 0.230, 0.260, 0.290");
+        }
+        cell_fall (delay_3x5) {
+          values ("0.190, 0.220, 0.250, 0.280, 0.310", \
+                 "0.210, 0.240, 0.270, 0.300, 0.330", \
+                 "0.230, 0.260, 0.290, 0.320, 0.350");
+        }
+        fall_transition (delay_3x5) {
+          values ("0.110, 0.140, 0.170, 0.200, 0.230", \
+                 "0.130, 0.160, 0.190, 0.220, 0.250", \
+                 "0.150, 0.180, 0.210, 0.240, 0.270");
+        }
+      }
+    }
+  }
+
   cell (hdr_buf_4) {
     area : 22.5792;
     pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }

@@ -23,6 +23,7 @@ sizes.
 | hdr_csr_1   | single-rail C-element with weak keeper (reference)    |
 | hdr_rsnor_1 | RS latch of two NOR2, buffered outputs Q and QN       |
 | hdr_rep_1   | dual-rail repeater, gRS latch with buffered rails     |
+| hdr_s2dr_1  | single-rail to dual-rail converter, Y_T = A, Y_F = !A |
 | hdr_and2_1  | Y = A & B                                             |
 | hdr_or2_1   | Y = A \| B                                            |
 | hdr_ao21_1  | Y = (A1 & A2) \| B                                    |
@@ -39,14 +40,14 @@ sizes.
 Everything of the statement of work that is not built yet is a row of
 signoff/pending, which CI prints.
 
-The 17 row cells meet in 595 side-by-side junctions. An ordinary sign-off run
+The 18 row cells meet in 666 side-by-side junctions. An ordinary sign-off run
 lays 500 of them in its abutment check, so only the release run,
 `signoff run signoff/hdr_hv.toml --release`, which lays up to 5,000, checks
-every junction. CI runs the ordinary run. The release run was run once, in the
-fresh clone of commit 1202cc9 after its `bash .ci/run` on 8 cores, and ended
-SIGNOFF PASS with "no violation on 595 side-by-side junctions in 29 rows". It
-must be run again after any change of a row cell's layout, and before a
-release is cut.
+every junction. CI runs the ordinary run. The release run was last run in the
+working tree of the commit that added hdr_s2dr_1, after its views and row were
+built on 8 cores, and ended SIGNOFF PASS with "no violation on 666 side-by-side
+junctions in 30 rows". It must be run again after any change of a row cell's
+layout, and before a release is cut.
 
 ## 2. Commands
 
