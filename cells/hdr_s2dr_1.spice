@@ -6,8 +6,9 @@
 MN_AN AN A VSS VSS sg13_hv_nmos w=1.25u l=0.45u
 MP_AN AN A VDD VDD sg13_hv_pmos w=1.25u l=0.45u
 * set NOR, QNI = !(A | QI)
-* While A moves, A and AN are both high for an inverter delay, so QI and
-* QNI are both low (a spacer) and never both high.
+* On a rising A, A and AN are both high for an inverter delay, so QI and
+* QNI are both low. On a falling A both are low and the latch holds until
+* AN rises, so QNI rises only after QI has fallen.
 MN_SET QNI A VSS VSS sg13_hv_nmos w=1.25u l=0.45u
 MN_SETFB QNI QI VSS VSS sg13_hv_nmos w=1.25u l=0.45u
 MP_SET P_SET A VDD VDD sg13_hv_pmos w=1.25u l=0.45u

@@ -537,3 +537,50 @@ The reviewer found sound: the pin tracks, the floorplan sums, the cell
 counts, the folded covers at all 64 codes, the 20 fF rule's margin (a 20 fF
 difference still left a 108 ps spacer at the fast corner), the consistency of
 the ring figures, and node_cut as an lvs fault.
+
+
+8. Review of the converter
+==========================
+
+hdr_s2dr_1 went, with the statement of work, the plan and its own schematic,
+extracted netlist, LEF, Liberty, Verilog model and bench, to a fresh review.
+It ran the extracted cell in ngspice over 120 edge cases (five process
+sections, 3.0 and 3.6 V, -40 and 125 C, 0.02, 2 and 10 ns slews, 1 and
+21 fF in both orders), pulses of 30 to 390 ps on A, a slow A with sine noise
+and power-up ramps, and found no time with both outputs above VDD / 2. It
+found the two cases below. Their figures come from the review's runs, which
+are not in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and whether it exists
+   * - V1
+     - A 330 ps positive pulse on A (20 ps edges, mos_tt, 3.3 V, 25 C, 10 fF
+       on each output) puts Y_T above VDD / 2 for 126 ps, up to 0.84 x VDD.
+       The Verilog model, run in Icarus with its specify delays, shows no
+       pulse on Y_T for any pulse under 436 ps, so a gate-level run of the
+       block hides a code-word pulse that could set a latch downstream.
+     - low
+     - A must move once per handshake phase, which doc/cells.rst Section
+       9.1 states with the figures. A minimum pulse width of A in the
+       Liberty and a width check in the model are not written yet.
+     - Pending row s2dr:pulse_width. No run in this repository shows the
+       pulse.
+   * - V2
+     - On a falling A, AN rises 91 ps after A falls, and S and R of the
+       latch are both low for that time, not both high as the plan's
+       Section 4.2 and the schematic's comment said. The 221 ps spacer from
+       QI falling to QNI rising comes from the cross-coupling alone.
+     - low
+     - The schematic's comment and doc/cells.rst Section 9.1 give both
+       edges. The plan (hedgedrail-hv architecture, Section 4.2) is not
+       changed here.
+     - The bench row s2dr_gap_a_fall (344.7 ps at 1 and 21 fF, typical)
+       and its Liberty comparison in ``make s2dr-hazard``, which exist.
+

@@ -82,20 +82,20 @@ to a port of its own with OpenROAD (``make row``, flow/row.tcl). The netlist is
 written by hedgedrail/block/row.py, which refuses to write it when a cell of the
 sign-off configuration is missing or has no LEF. hdr_tap_1 stands at both row
 ends, the logic cells lie side by side with every second one mirrored in x, and
-one instance of each fill cell sits next to the right tap. The row is 77.76 um
+one instance of each fill cell sits next to the right tap. The row is 91.20 um
 long. Tracks are made on Metal1 to Metal5 at x = 0.24 + k x 0.48 and
 y = 0.21 + k x 0.42 um, which are the same in a cell mirrored in x and in a row
 flipped in y. The supplies are the cells' own Metal1 rails, pinned as VDD and
 VSS. Signals are routed on Metal2 and Metal3. The GDS of the row is written by
 KLayout from the DEF with the cells' own GDS (hedgedrail/block/gds.py).
 
-The result of the trial in ``bash .ci/run`` on a fresh clone of commit 1202cc9
+The result of the trial in ``bash .ci/run`` on a fresh clone of commit 1ad0fa1
 (8 cores) is given below.
 
 =================================  ===============================================
 Item                               Result
 =================================  ===============================================
-Pins on a Metal2 track             39 of 39 strips centred on a track (tests/test_pin_grid.py)
+Pins on a Metal2 track             42 of 42 strips centred on a track (make row, tests/test_pin_grid.py)
 Router's DRC count                 0 (detailed_route)
 Kit DRC of the routed row          no violation (sign-off check routed)
 LVS of the routed row              devices and nets match (sign-off check routed)
@@ -114,42 +114,42 @@ The library's cells are judged in every run of ``signoff run
 signoff/hdr_hv.toml``, and the three ratioed cells again in ``signoff run
 signoff/hdr_hv_margin.toml``. The table below lists every check of the library
 configuration in the sign-off run inside ``bash .ci/run`` on a fresh clone of
-commit 1202cc9, on this machine with 8 cores, with the notes that the run
+commit 1ad0fa1, on this machine with 8 cores, with the notes that the run
 printed. The run ended with SIGNOFF PASS.
 
 ==============  ===================  ===============================================
 Check           Items passed         Content and notes of the run
 ==============  ===================  ===============================================
 lock            2 of 2               limits file equal to the locked one
-drc             17 of 17             kit KLayout deck; density and antenna rules
+drc             18 of 18             kit KLayout deck; density and antenna rules
                                      not run
 abutment        1 of 1               row cells side by side in every pair and flip,
-                                     500 of the 595 junctions laid; above and below,
+                                     500 of the 666 junctions laid; above and below,
                                      each cell meets itself and a sample of the
                                      others
-lvs             34 of 34             Magic and Netgen against cells/; a tap's well
+lvs             36 of 36             Magic and Netgen against cells/; a tap's well
                                      ties are not judged in its own cell
-pex             17 of 17             capacitance only, no wire resistance
-lef             51 of 51             size, site, pins and cover
-original        13 of 13             no cell equals a kit cell; cells without
+pex             18 of 18             capacitance only, no wire resistance
+lef             54 of 54             size, site, pins and cover
+original        14 of 14             no cell equals a kit cell; cells without
                                      devices are not compared
-routed          19 of 19             the routing trial row (section 2); its timing,
+routed          20 of 20             the routing trial row (section 2); its timing,
                                      antennas and density are not checked
-logic           65 of 65             extracted cells against Verilog and Liberty
+logic           73 of 73             extracted cells against Verilog and Liberty
                                      functions, with each cell's legal inputs;
                                      cells without outputs not simulated
-liberty         173 of 173           OpenSTA and Yosys read the Liberty files, which
+liberty         184 of 184           OpenSTA and Yosys read the Liberty files, which
                                      agree with the other views
-arcs            322 of 322           Liberty tables against fresh ngspice runs; the
+arcs            350 of 350           Liberty tables against fresh ngspice runs; the
                                      output energies of hdr_cdr_1, hdr_rsnor_1 and
                                      hdr_rep_1 are not simulated, since no legal
                                      input sequence shows them alone; the tie cells
                                      have no arc
-spec            9 of 9               load coupling and overlap of the output pairs
-                                     of hdr_cdr_1, hdr_rep_1 and hdr_rsnor_1, and
-                                     the upset study's benches, at both library
-                                     corners
-rebuilt         36 of 36             committed LEF, Liberty and Verilog equal the
+spec            13 of 13             load coupling and overlap of the output pairs
+                                     of hdr_cdr_1, hdr_rep_1 and hdr_rsnor_1, the
+                                     both-high bench of hdr_s2dr_1, and the upset
+                                     study's benches, at both library corners
+rebuilt         38 of 38             committed LEF, Liberty and Verilog equal the
                                      rebuilt ones
 goals           not applicable       no goal has a bound
 faults          4 of 4               networks_swapped and rs_swapped are caught by
@@ -157,9 +157,9 @@ faults          4 of 4               networks_swapped and rs_swapped are caught 
                                      mcc_broken by the cover checker
 ==============  ===================  ===============================================
 
-A release run (``--release``) in the same clone after the CI run laid all 595
-junctions in its abutment check, with no violation, and ended with SIGNOFF
-PASS.
+A release run (``--release``) in the working tree that became commit 1ad0fa1,
+with its views and row built, laid all 666 junctions in its abutment check, with no
+violation, and ended with SIGNOFF PASS.
 
 The margin configuration in the same CI run passed lock, drc (3 of 3), lvs
 (3 of 3), pex (3 of 3), spec (41 of 41) and faults (keeper_strong, 1 of 1),

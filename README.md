@@ -44,9 +44,9 @@ The 18 row cells meet in 666 side-by-side junctions. An ordinary sign-off run
 lays 500 of them in its abutment check, so only the release run,
 `signoff run signoff/hdr_hv.toml --release`, which lays up to 5,000, checks
 every junction. CI runs the ordinary run. The release run was last run in the
-working tree of the commit that added hdr_s2dr_1, after its views and row were
-built on 8 cores, and ended SIGNOFF PASS with "no violation on 666 side-by-side
-junctions in 30 rows". It must be run again after any change of a row cell's
+working tree that became commit 1ad0fa1, which added hdr_s2dr_1, after its
+views and row were built on 8 cores, and ended SIGNOFF PASS with "no violation
+on 666 side-by-side junctions in 30 rows". It must be run again after any change of a row cell's
 layout, and before a release is cut.
 
 ## 2. Commands
