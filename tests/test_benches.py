@@ -216,8 +216,9 @@ def test_converter_never_both_high(tmp_path):
     assert [figures[name] for name in CONVERTER_POINTS] == [0, 0, 0, 0]
 
     # The falling output crosses first on both edges: 139 and 322 ps at the
-    # gap point on the schematic, at least 100 ps at any point.
-    assert 100 < figures["least_gap_ps"] <= min(figures["gap_a_rise_ps"], figures["gap_a_fall_ps"])
+    # gap point on the schematic, and at least 100 ps at any point, the least
+    # at another point than the gap point.
+    assert 100 < figures["least_gap_ps"] < min(figures["gap_a_rise_ps"], figures["gap_a_fall_ps"])
 
 
 def test_converter_bench_sees_an_inverter_alone(tmp_path):
@@ -226,10 +227,14 @@ def test_converter_bench_sees_an_inverter_alone(tmp_path):
     # 18 ps at the 0.1 ns points. At 2 ns the inverter switches while A
     # passes VDD / 2, so the slow points show no overlap.
     figures = bench_figures(CONVERTER_BENCH, CASES / "s2dr_inverter_only.spice", tmp_path,
-                            CONVERTER_POINTS + ("gap_a_rise_ps",))
+                            CONVERTER_POINTS + CONVERTER_GAPS)
     assert figures["fast_yt1_yf21_ps"] > 50, figures
     assert figures["fast_yt21_yf1_ps"] > 10, figures
-    assert figures["gap_a_rise_ps"] < 0
+
+    # Here the least gap is the negative one of A's rise at the gap point,
+    # where on the converter itself it lies at another point.
+    assert figures["gap_a_rise_ps"] < 0 < figures["gap_a_fall_ps"]
+    assert figures["least_gap_ps"] <= figures["gap_a_rise_ps"]
 
 
 def test_converter_bench_fails_missing_netlist(tmp_path):

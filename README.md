@@ -143,35 +143,38 @@ controller; 7f07aaa differs from 1202cc9 only in the trace reader's layout
 and one sentence of doc/design_review.rst. Commits 631fcf5 and 5f5e922 add the
 demonstrator slice and its sign-off configuration; 5f5e922 differs from
 631fcf5 only in one comment of the ring bench and one sentence of the slice
-datasheet.
+datasheet. Commits 1ad0fa1 and 4c84d7b add the converter hdr_s2dr_1; 4c84d7b
+differs from 1ad0fa1 in one comment of its schematic, the documents and a
+pending row.
 
-| Step                   | 53ee2f9, 8 cores (s) | 53ee2f9, 2 cores (s) | 0ec0471, 8 cores (s) | 0ec0471, 2 cores (s) | 1202cc9, 8 cores (s) | 7f07aaa, 2 cores (s) | 631fcf5, 8 cores (s) | 5f5e922, 2 cores (s) |
-|------------------------|------|------|------|------|------|------|------|------|
-| setup (venv from PyPI) | 43   | 58   | 39   | 33   | 44   | 37   | 22   | 24   |
-| cells                  | 3    | 5    | 4    | 3    | 4    | 4    | 2    | 2    |
-| lef                    | 0.4  | 0.4  | 0.3  | 0.2  | 0.4  | 0.4  | 0.2  | 0.2  |
-| extract                | 2    | 3    | 2    | 2    | 3    | 5    | 1    | 4    |
-| lib (two corners)      | 83   | 307  | 82   | 230  | 103  | 342  | 58   | 211  |
-| verilog                | 0.1  | 0.2  | 0.1  | 0.1  | 0.1  | 0.2  | 0.1  | 0.1  |
-| row (routing trial)    | 3    | 3    | 3    | 3    | 4    | 3    | 2    | 2    |
-| synth                  | -    | -    | 0.7  | 0.9  | 1.0  | 1.0  | 0.5  | 0.6  |
-| icarus                 | -    | -    | -    | -    | 0.8  | 0.7  | 0.3  | 0.4  |
-| slice                  | -    | -    | -    | -    | -    | -    | 2    | 2    |
-| slice-loads            | -    | -    | -    | -    | -    | -    | 1    | 1    |
-| pytest                 | 268  | 287  | 98   | 238  | 82   | 190  | 55   | 120  |
-| signoff run, library   | 248  | 710  | 116  | 430  | 134  | 486  | 73   | 261  |
-| signoff run, margin    | 259  | 722  | 169  | 602  | 165  | 619  | 121  | 449  |
-| signoff run, slice     | -    | -    | -    | -    | -    | -    | 284  | 396  |
-| whole .ci/run          | 919  | 2108 | 520  | 1549 | 547  | 1696 | 626  | 1479 |
+| Step                   | 53ee2f9, 8 cores (s) | 53ee2f9, 2 cores (s) | 0ec0471, 8 cores (s) | 0ec0471, 2 cores (s) | 1202cc9, 8 cores (s) | 7f07aaa, 2 cores (s) | 631fcf5, 8 cores (s) | 5f5e922, 2 cores (s) | 1ad0fa1, 8 cores (s) | 4c84d7b, 2 cores (s) |
+|------------------------|------|------|------|------|------|------|------|------|------|------|
+| setup (venv from PyPI) | 43   | 58   | 39   | 33   | 44   | 37   | 22   | 24   | 33   | 31   |
+| cells                  | 3    | 5    | 4    | 3    | 4    | 4    | 2    | 2    | 4    | 4    |
+| lef                    | 0.4  | 0.4  | 0.3  | 0.2  | 0.4  | 0.4  | 0.2  | 0.2  | 0.3  | 0.3  |
+| extract                | 2    | 3    | 2    | 2    | 3    | 5    | 1    | 4    | 2    | 4    |
+| lib (two corners)      | 83   | 307  | 82   | 230  | 103  | 342  | 58   | 211  | 102  | 283  |
+| verilog                | 0.1  | 0.2  | 0.1  | 0.1  | 0.1  | 0.2  | 0.1  | 0.1  | 0.1  | 0.2  |
+| row (routing trial)    | 3    | 3    | 3    | 3    | 4    | 3    | 2    | 2    | 2    | 2    |
+| synth                  | -    | -    | 0.7  | 0.9  | 1.0  | 1.0  | 0.5  | 0.6  | 0.6  | 0.6  |
+| icarus                 | -    | -    | -    | -    | 0.8  | 0.7  | 0.3  | 0.4  | 0.5  | 0.4  |
+| slice                  | -    | -    | -    | -    | -    | -    | 2    | 2    | 3    | 3    |
+| slice-loads            | -    | -    | -    | -    | -    | -    | 1    | 1    | 2    | 2    |
+| pytest                 | 268  | 287  | 98   | 238  | 82   | 190  | 55   | 120  | 84   | 160  |
+| signoff run, library   | 248  | 710  | 116  | 430  | 134  | 486  | 73   | 261  | 133  | 326  |
+| signoff run, margin    | 259  | 722  | 169  | 602  | 165  | 619  | 121  | 449  | 160  | 486  |
+| signoff run, slice     | -    | -    | -    | -    | -    | -    | 284  | 396  | 251  | 400  |
+| whole .ci/run          | 919  | 2108 | 520  | 1549 | 547  | 1696 | 626  | 1479 | 783  | 1710 |
 
 The 0ec0471 runs collected 455 tests: the 447 of commit 17a6233 and eight new
 tests of the ngspice session. The 1202cc9 and 7f07aaa runs collected 519, and
-the 631fcf5 and 5f5e922 runs 680, of which two are expected failures
-(signoff/pending, slice:liberty_stage and slice:edge_swap). The strike tables of every run
+the 631fcf5 and 5f5e922 runs 680, and the 1ad0fa1 and 4c84d7b runs 712, of
+which two are expected failures (signoff/pending, slice:liberty_stage and
+slice:edge_swap). The strike tables of every run
 compared equal to the committed reports (48 rows per corner, 0 differences).
-While the 2-core runs of 0ec0471, 7f07aaa and 5f5e922 were under way, other
-work used the remaining six cores of the machine, less of it during 5f5e922
-than during 7f07aaa.
+While the 2-core runs of 0ec0471, 7f07aaa, 5f5e922 and 4c84d7b were under
+way, other work used the remaining six cores of the machine, less of it
+during 5f5e922 and 4c84d7b than during 7f07aaa.
 
 The library's sign-off holds the upset study. Its spec group, mostly the
 study's three benches, took 77 s on 8 cores and 330 s on 2 cores at 0ec0471,
@@ -186,22 +189,23 @@ by 0.3 percent, against 0.02 percent at the 5 ps limit, so the bench keeps
 5 ps while the run stays within the budget.
 
 The plan's budget for the whole first release on 2 cores is 52.5 minutes
-against the 60-minute CI limit (architecture Section 9). The 2-core run of
-5f5e922 is set against it below. The slice configuration takes 1.6 minutes
-more than its row, and the whole run stays 27.9 minutes under the budget; the
-converter cell, the block and the fast corner are still to come.
+against the 60-minute CI limit (architecture Section 9). The 2-core runs of
+5f5e922 and 4c84d7b are set against it below. The slice configuration takes
+1.7 minutes more than its row, and the whole run stays 24.0 minutes under the
+budget with the converter cell; the block and the fast corner are still to
+come.
 
-| Step (2 cores)                                   | Budget (min) | 5f5e922 (min) |
-|--------------------------------------------------|--------------|---------------|
-| setup                                            | 1            | 0.4           |
-| cells and extraction                             | 0.5          | 0.1           |
-| characterisation                                 | 12           | 3.5           |
-| routing trial, synthesis, Icarus, slice and loads | 3           | 0.1           |
-| project tests (pytest)                           | 4            | 2.0           |
-| signoff run, library                             | 15           | 4.4           |
-| signoff run, margin                              | 12           | 7.5           |
-| signoff run, slice                               | 5            | 6.6           |
-| total                                            | 52.5         | 24.6          |
+| Step (2 cores)                                   | Budget (min) | 5f5e922 (min) | 4c84d7b (min) |
+|--------------------------------------------------|--------------|---------------|---------------|
+| setup                                            | 1            | 0.4           | 0.5           |
+| cells and extraction                             | 0.5          | 0.1           | 0.1           |
+| characterisation                                 | 12           | 3.5           | 4.7           |
+| routing trial, synthesis, Icarus, slice and loads | 3           | 0.1           | 0.1           |
+| project tests (pytest)                           | 4            | 2.0           | 2.7           |
+| signoff run, library                             | 15           | 4.4           | 5.4           |
+| signoff run, margin                              | 12           | 7.5           | 8.1           |
+| signoff run, slice                               | 5            | 6.6           | 6.7           |
+| total                                            | 52.5         | 24.6          | 28.5          |
 
 The sizing studies (`make sizing`) are not part of CI. On 8 cores the study of
 hdr_cdr_1 took 78 s and the margin study of the three ratioed cells 144 s, with
