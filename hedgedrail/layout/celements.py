@@ -46,18 +46,12 @@ class _DualRailCell(ColumnsCell):
         fb = circuit.new_net(name="FB", external=False)
 
         # Q_F buffer
-        q_f_drains = self._drains("q_f", q_f, driver, driver)
-        fb_driver_column, fb_driver_knot = self._gate_column(
-            "fb_driver", fb, size["driver"], size["driver"])
-        f_inverter_column, f_inverter_knot = self._gate_column(
-            "f_inverter", f, size["inverter"], size["inverter"])
-        fb_drains = self._drains("fb", fb, inverter, inverter)
-        fb_pad = self.polypad(name="fb_pad", net=fb, left=q_f_drains.strap)
-
         # The first diffusion keeps half the active space to the cell edge,
         # which holds its strap 0.015 um right of track 0. Q_F gets its own
         # strip on track 1, above the FB row.
-        q_f_pin, q_f_pin_knot = self._pin_strip("q_f", q_f, left=track["Q_F"], bottom=fb_pad)
+        q_f_driver = self._left_driver("q_f", q_f, "fb", fb, track["Q_F"])
+        f_inverter_column, f_inverter_knot = self._gate_column(
+            "f_inverter", f, size["inverter"], size["inverter"])
 
         # set network
         set_network = self._set_network(nets, track)
@@ -102,11 +96,11 @@ class _DualRailCell(ColumnsCell):
 
         column = self._activecolumn
         activecolumns = (
-            column("q_f_diffusion", *q_f_drains.diffusions),
-            fb_driver_column,
+            column("q_f_diffusion", *q_f_driver.drains.diffusions),
+            q_f_driver.column,
             column("supply_left", self.vss_sd(name="vss_left"), self.vdd_sd(name="vdd_left")),
             f_inverter_column,
-            column("fb_diffusion", *fb_drains.diffusions),
+            column("fb_diffusion", *q_f_driver.inner.diffusions),
             column("gap_left"),
             column("vss_set", self.vss_sd(name="vss_set")),
             *set_network.columns,
@@ -129,7 +123,7 @@ class _DualRailCell(ColumnsCell):
 
         # poly rows
         low_polyrow = self.multipolyrow(name="low_polyrow", rows=(
-            self.polyrow(name="fb_polyrow", elements=(fb_pad, fb_driver_knot)),
+            self.polyrow(name="fb_polyrow", elements=(q_f_driver.pad, q_f_driver.knot)),
             *set_network.polyrows,
             self.polyrow(name="t_near_polyrow", elements=(f_keeper_knot, t_near_pad)),
             *reset_network.polyrows,
@@ -143,14 +137,14 @@ class _DualRailCell(ColumnsCell):
 
         # metal1 rows
         low_m1row = self.multim1row(name="low_m1row", rows=(
-            self.m1row(name="fb_row", elements=(fb_pad, fb_drains.knot)),
+            q_f_driver.rows[1],
             *set_network.m1rows,
             self.m1row(name="t_low_row", elements=(t_near_pad, t_low_knot)),
             *reset_network.m1rows,
             self.m1row(name="tb_row", elements=(tb_drains.knot, tb_pad)),
         ))
         high_m1row = self.multim1row(name="high_m1row", rows=(
-            self.m1row(name="q_f_row", elements=(q_f_drains.knot, q_f_pin_knot)),
+            q_f_driver.rows[0],
             self.m1row(name="f_row", elements=(f_far_pad, f_drains.knot, f_near_pad)),
             t_high_row,
             self.m1row(name="q_t_row", elements=(q_t_pin_knot, q_t_drains.knot)),
@@ -158,7 +152,7 @@ class _DualRailCell(ColumnsCell):
 
         # metal1 columns, left to right
         m1columns = (
-            q_f_drains.strap, q_f_pin, fb_drains.strap,
+            q_f_driver.drains.strap, q_f_driver.pin, q_f_driver.inner.strap,
             *set_network.m1columns,
             f_drains.strap, t_drains.strap,
             *reset_network.m1columns,

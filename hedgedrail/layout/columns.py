@@ -36,6 +36,20 @@ class Drains:
         return self.nsd, self.psd
 
 
+class Driver:
+    """Output inverter of a two-inverter buffer, with the drains of both inverters."""
+
+    def __init__(self, drains, column, knot, inner, pad, pin, pin_knot, rows):
+        self.drains = drains        # output drains
+        self.column = column        # driver gate column
+        self.knot = knot            # driver gate poly knot
+        self.inner = inner          # drains of the first inverter
+        self.pad = pad              # first inverter's output to the driver gate
+        self.pin = pin
+        self.pin_knot = pin_knot
+        self.rows = rows            # (output row, inner row)
+
+
 class ColumnsCell(ActiveColumnsCell):
     """ActiveColumnsCell with the drain, strap and gate helpers of the library."""
 
@@ -101,6 +115,30 @@ class ColumnsCell(ActiveColumnsCell):
         knot = self.m1knot(name=f"{name}_pin_knot", net=net)
         pin = self.m1pin(name=f"{name}_pin", elements=knot, **placement)
         return pin, knot
+
+    def _left_driver(self, name, output, inner_name, inner, track):
+        """Output driver at the cell's left edge, its pin strip above the inner pad."""
+        size = self.SIZES
+        drains = self._drains(name, output, (size["driver"],), (size["driver"],))
+        column, knot = self._gate_column(f"{name}_driver", inner, size["driver"], size["driver"])
+        inner_drains = self._drains(inner_name, inner, (size["inverter"],), (size["inverter"],))
+        pad = self.polypad(name=f"{inner_name}_pad", net=inner, left=drains.strap)
+        pin, pin_knot = self._pin_strip(name, output, left=track, bottom=pad)
+        rows = (self.m1row(name=f"{name}_row", elements=(drains.knot, pin_knot)),
+                self.m1row(name=f"{inner_name}_row", elements=(pad, inner_drains.knot)))
+        return Driver(drains, column, knot, inner_drains, pad, pin, pin_knot, rows)
+
+    def _right_driver(self, name, output, inner_name, inner, track):
+        """Output driver at the cell's right edge, its pin strip below the inner pad."""
+        size = self.SIZES
+        inner_drains = self._drains(inner_name, inner, (size["inverter"],), (size["inverter"],))
+        pad = self.polypad(name=f"{inner_name}_pad", net=inner, left=inner_drains.strap)
+        column, knot = self._gate_column(f"{name}_driver", inner, size["driver"], size["driver"])
+        drains = self._drains(name, output, (size["driver"],), (size["driver"],))
+        pin, pin_knot = self._pin_strip(name, output, left=track, top=pad)
+        rows = (self.m1row(name=f"{name}_row", elements=(pin_knot, drains.knot)),
+                self.m1row(name=f"{inner_name}_row", elements=(inner_drains.knot, pad)))
+        return Driver(drains, column, knot, inner_drains, pad, pin, pin_knot, rows)
 
     def _last_diffusion(self, name, drains, left=()):
         # Flexcell takes the cell width from the last diffusion's own contact,

@@ -24,8 +24,6 @@ class NorLatch(ColumnsCell):
         circuit = self.circuit
         size = self.SIZES
         track = {pin: self.on_track(k) for pin, k in self.PIN_TRACKS.items()}
-        driver = (size["driver"],)
-        inverter = (size["inverter"],)
 
         # nets
         s = circuit.new_net(name="S", external=True)
@@ -39,23 +37,14 @@ class NorLatch(ColumnsCell):
         p_set = circuit.new_net(name="P_SET", external=False)
         p_reset = circuit.new_net(name="P_RESET", external=False)
 
-        # QN driver
-        qn_drains = self._drains("qn", qn, driver, driver)
-        qn_driver_column, qn_driver_knot = self._gate_column(
-            "qn_driver", qnb, size["driver"], size["driver"])
-
-        # QNB inverter
+        # QN driver and QNB inverter
         # QNB returns to the driver gate on the low row, over the supply and
         # the active break. QNI reaches the inverter gate on the high row.
-        qnb_drains = self._drains("qnb", qnb, inverter, inverter)
-        qnb_column = self._activecolumn("qnb_diffusion", *qnb_drains.diffusions)
-        qnb_pad = self.polypad(name="qnb_pad", net=qnb, left=qn_drains.strap)
-        qnb_row = self.m1row(name="qnb_row", elements=(qnb_pad, qnb_drains.knot))
-
         # The first diffusion keeps half the active space to the cell edge,
         # which holds its strap 0.015 um right of track 0. QN gets its own
         # strip on track 1, above the QNB row.
-        qn_pin, qn_pin_knot = self._pin_strip("qn", qn, left=track["QN"], bottom=qnb_pad)
+        qn_driver = self._left_driver("qn", qn, "qnb", qnb, track["QN"])
+        qnb_column = self._activecolumn("qnb_diffusion", *qn_driver.inner.diffusions)
 
         qnb_inverter_column, qnb_inverter_knot = self._gate_column(
             "qnb_inverter", qni, size["inverter"], size["inverter"])
@@ -104,20 +93,11 @@ class NorLatch(ColumnsCell):
         qb_inverter_column, qb_inverter_knot = self._gate_column(
             "qb_inverter", qi, size["inverter"], size["inverter"], left=qb_inverter_pad)
 
-        qb_drains = self._drains("qb", qb, inverter, inverter)
-        qb_pad = self.polypad(name="qb_pad", net=qb, left=qb_drains.strap)
-        qb_row = self.m1row(name="qb_row", elements=(qb_drains.knot, qb_pad))
-
         # Q driver
-        q_driver_column, q_driver_knot = self._gate_column(
-            "q_driver", qb, size["driver"], size["driver"])
-
-        q_drains = self._drains("q", q, driver, driver)
-
         # The Q strap lands 0.06 um left of track 20. Q gets its own strip on
         # track 19, below the QB row and over the driver gate, and the Q
         # diffusion is held right of it to keep the strap clear.
-        q_pin, q_pin_knot = self._pin_strip("q", q, left=track["Q"], top=qb_pad)
+        q_driver = self._right_driver("q", q, "qb", qb, track["Q"])
 
         # QNI crossing
         # QNI climbs from its NMOS drain to the high row and meets its PMOS
@@ -161,8 +141,8 @@ class NorLatch(ColumnsCell):
         # gates, whose PMOS stacks share no drain.
         column = self._activecolumn
         activecolumns = (
-            column("qn_diffusion", *qn_drains.diffusions),
-            qn_driver_column,
+            column("qn_diffusion", *qn_driver.drains.diffusions),
+            qn_driver.column,
             column("supply_left", self.vss_sd(name="vss_left"), self.vdd_sd(name="vdd_left")),
             column("gap_left"),
             qnb_column,
@@ -181,17 +161,17 @@ class NorLatch(ColumnsCell):
             column("supply_reset", self.vss_sd(name="vss_reset_outer"),
                    self.vdd_sd(name="vdd_reset")),
             qb_inverter_column,
-            column("qb_diffusion", *qb_drains.diffusions),
+            column("qb_diffusion", *q_driver.inner.diffusions),
             column("gap_right"),
             column("supply_right", self.vss_sd(name="vss_right"),
                    self.vdd_sd(name="vdd_right")),
-            q_driver_column,
-            self._last_diffusion("q_diffusion", q_drains, left=q_pin),
+            q_driver.column,
+            self._last_diffusion("q_diffusion", q_driver.drains, left=q_driver.pin),
         )
 
         # poly rows
         low_polyrow = self.multipolyrow(name="low_polyrow", rows=(
-            self.polyrow(name="qnb_polyrow", elements=(qn_driver_knot, qnb_pad)),
+            self.polyrow(name="qnb_polyrow", elements=(qn_driver.knot, qn_driver.pad)),
             self.polyrow(name="s_polyrow", elements=(s_pad, s_knot)),
             self.polyrow(name="set_feedback_polyrow",
                          elements=(set_feedback_pad, set_feedback_knot)),
@@ -204,20 +184,21 @@ class NorLatch(ColumnsCell):
             self.polyrow(name="reset_feedback_polyrow",
                          elements=(reset_feedback_pad, reset_feedback_knot)),
             self.polyrow(name="r_polyrow", elements=(r_pad, r_knot)),
-            self.polyrow(name="qb_polyrow", elements=(qb_pad, q_driver_knot)),
+            self.polyrow(name="qb_polyrow", elements=(q_driver.pad, q_driver.knot)),
         ))
 
         # metal1 rows
-        qn_row = self.m1row(name="qn_row", elements=(qn_drains.knot, qn_pin_knot))
-        q_row = self.m1row(name="q_row", elements=(q_pin_knot, q_drains.knot))
-        low_m1row = self.multim1row(name="low_m1row", rows=(qnb_row, s_row, qi_row, q_row))
-        high_m1row = self.multim1row(name="high_m1row", rows=(qn_row, qni_row, r_row, qb_row))
+        low_m1row = self.multim1row(name="low_m1row", rows=(
+            qn_driver.rows[1], s_row, qi_row, q_driver.rows[0]))
+        high_m1row = self.multim1row(name="high_m1row", rows=(
+            qn_driver.rows[0], qni_row, r_row, q_driver.rows[1]))
         m1rows = (low_m1row, high_m1row, qi_top_row.multim1row)
 
         # metal1 columns, left to right
         m1columns = (
-            qn_drains.strap, qn_pin, qnb_drains.strap, s_pin, qni_low_strap, qni_high_strap,
-            qi_strap, r_pin, qb_drains.strap, q_pin, q_drains.strap,
+            qn_driver.drains.strap, qn_driver.pin, qn_driver.inner.strap, s_pin,
+            qni_low_strap, qni_high_strap, qi_strap, r_pin,
+            q_driver.inner.strap, q_driver.pin, q_driver.drains.strap,
         )
 
         return self._constraints(
@@ -253,8 +234,6 @@ class NorConverter(ColumnsCell):
         circuit = self.circuit
         size = self.SIZES
         track = {pin: self.on_track(k) for pin, k in self.PIN_TRACKS.items()}
-        driver = (size["driver"],)
-        inverter = (size["inverter"],)
         column = self._activecolumn
 
         # nets
@@ -270,18 +249,11 @@ class NorConverter(ColumnsCell):
         p_reset = circuit.new_net(name="P_RESET", external=False)
 
         # Y_F driver and QNB inverter
-        yf_drains = self._drains("yf", y_f, driver, driver)
-        yf_driver_column, yf_driver_knot = self._gate_column(
-            "yf_driver", qnb, size["driver"], size["driver"])
-        qnb_drains = self._drains("qnb", qnb, inverter, inverter)
-        qnb_pad = self.polypad(name="qnb_pad", net=qnb, left=yf_drains.strap)
-        qnb_row = self.m1row(name="qnb_row", elements=(qnb_pad, qnb_drains.knot))
-        yf_pin, yf_pin_knot = self._pin_strip("yf", y_f, left=track["Y_F"], bottom=qnb_pad)
-        yf_row = self.m1row(name="yf_row", elements=(yf_drains.knot, yf_pin_knot))
+        yf_driver = self._left_driver("yf", y_f, "qnb", qnb, track["Y_F"])
         qnb_inverter_column, qnb_inverter_knot = self._gate_column(
             "qnb_inverter", qni, size["inverter"], size["inverter"])
         qnb_inverter_pad = self.polypad(
-            name="qnb_inverter_pad", net=qni, left=qnb_drains.strap)
+            name="qnb_inverter_pad", net=qni, left=yf_driver.inner.strap)
 
         # set NOR, QNI = !(A | QI), feedback gate outer
         qni_psd, qni_psd_tie = self._drain(
@@ -336,14 +308,7 @@ class NorConverter(ColumnsCell):
         qb_inverter_pad = self.polypad(name="qb_inverter_pad", net=qi, left=qi_riser)
         qb_inverter_column, qb_inverter_knot = self._gate_column(
             "qb_inverter", qi, size["inverter"], size["inverter"], left=qb_inverter_pad)
-        qb_drains = self._drains("qb", qb, inverter, inverter)
-        qb_pad = self.polypad(name="qb_pad", net=qb, left=qb_drains.strap)
-        qb_row = self.m1row(name="qb_row", elements=(qb_drains.knot, qb_pad))
-        yt_driver_column, yt_driver_knot = self._gate_column(
-            "yt_driver", qb, size["driver"], size["driver"])
-        yt_drains = self._drains("yt", y_t, driver, driver)
-        yt_pin, yt_pin_knot = self._pin_strip("yt", y_t, left=track["Y_T"], top=qb_pad)
-        yt_row = self.m1row(name="yt_row", elements=(yt_pin_knot, yt_drains.knot))
+        yt_driver = self._right_driver("yt", y_t, "qb", qb, track["Y_T"])
 
         # QNI: both drains on the middle row, out to the QNB inverter and
         # through the jumper to the reset feedback gate
@@ -373,11 +338,11 @@ class NorConverter(ColumnsCell):
         an_row = self.m1row(name="an_row", elements=(an_drains.knot, r_pad))
 
         activecolumns = (
-            column("yf_diffusion", *yf_drains.diffusions),
-            yf_driver_column,
+            column("yf_diffusion", *yf_driver.drains.diffusions),
+            yf_driver.column,
             column("supply_left", self.vss_sd(name="vss_left"), self.vdd_sd(name="vdd_left")),
             column("gap_left"),
-            column("qnb_diffusion", *qnb_drains.diffusions),
+            column("qnb_diffusion", *yf_driver.inner.diffusions),
             qnb_inverter_column,
             column("supply_qnb", self.vss_sd(name="vss_qnb"), self.vdd_sd(name="vdd_qnb")),
             column("gap_set"),
@@ -396,16 +361,16 @@ class NorConverter(ColumnsCell):
             column("supply_reset", self.vss_sd(name="vss_reset_outer"),
                    self.vdd_sd(name="vdd_reset")),
             qb_inverter_column,
-            column("qb_diffusion", *qb_drains.diffusions),
+            column("qb_diffusion", *yt_driver.inner.diffusions),
             column("gap_right"),
             column("supply_right", self.vss_sd(name="vss_right"), self.vdd_sd(name="vdd_right")),
-            yt_driver_column,
-            self._last_diffusion("yt_diffusion", yt_drains, left=yt_pin),
+            yt_driver.column,
+            self._last_diffusion("yt_diffusion", yt_driver.drains, left=yt_driver.pin),
         )
 
         # poly rows
         low_polyrow = self.multipolyrow(name="low_polyrow", rows=(
-            self.polyrow(name="qnb_polyrow", elements=(yf_driver_knot, qnb_pad)),
+            self.polyrow(name="qnb_polyrow", elements=(yf_driver.knot, yf_driver.pad)),
             self.polyrow(name="a_polyrow", elements=(s_knot, a_pad, a_knot)),
             self.polyrow(name="r_polyrow", elements=(r_pad, r_knot)),
         ))
@@ -422,21 +387,21 @@ class NorConverter(ColumnsCell):
             self.polyrow(name="qi_jumper", elements=(qi_left_pad, qi_right_pad)),
             self.polyrow(name="qb_inverter_polyrow",
                          elements=(qb_inverter_pad, qb_inverter_knot)),
-            self.polyrow(name="qb_polyrow", elements=(qb_pad, yt_driver_knot)),
+            self.polyrow(name="qb_polyrow", elements=(yt_driver.pad, yt_driver.knot)),
         ))
 
         # metal1 rows
         low_m1row = self.multim1row(name="low_m1row", rows=(
-            qnb_row, an_row, qi_low_row, yt_row))
+            yf_driver.rows[1], an_row, qi_low_row, yt_driver.rows[0]))
         mid_m1row = self.multim1row(name="mid_m1row", rows=(qni_left_row, qni_right_row))
         high_m1row = self.multim1row(name="high_m1row", rows=(
-            yf_row, qi_left_row, qi_right_row, qb_row))
+            yf_driver.rows[0], qi_left_row, qi_right_row, yt_driver.rows[1]))
 
         # metal1 columns, left to right
         m1columns = (
-            yf_drains.strap, yf_pin, qnb_drains.strap, qni_psd_strap, qni_nsd_strap, a_pin,
-            an_drains.strap, qi_psd_strap, qi_nsd_strap, qi_riser, qb_drains.strap,
-            yt_pin, yt_drains.strap,
+            yf_driver.drains.strap, yf_driver.pin, yf_driver.inner.strap, qni_psd_strap, qni_nsd_strap, a_pin,
+            an_drains.strap, qi_psd_strap, qi_nsd_strap, qi_riser, yt_driver.inner.strap,
+            yt_driver.pin, yt_driver.drains.strap,
         )
 
         return self._constraints(
